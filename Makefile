@@ -1,0 +1,97 @@
+# ANKRA: a 3.1 to 7 GHz distributed low-noise amplifier on IHP SG13G2.
+#
+#   make            netlists, then the main job at tt: sp_hg sp_lp nf_hg tran
+#   make netlists   the xschem leaf cells into build/ (never committed)
+#   make blocks     each leaf cell's own design benches (benches/blocks/README.md
+#                   says which corner each runs at)
+#   make choke      the choke's winding capacitance swept over every corner,
+#                   S-parameter benches (a design record: docs/choke.md)
+#   make test       what CI runs: the tcltest cases, then signoff on every
+#                   configuration in signoff/
+#
+# Tools: ngspice, xschem, tclsh (tcltest), signoff, and the kit under PDK_ROOT.
+
+SHELL      := /bin/bash
+PDK_ROOT   ?= /opt/pdk
+PDK        := ihp-sg13g2
+KIT        := $(PDK_ROOT)/$(PDK)
+XSCHEMRC   := $(KIT)/libs.tech/xschem/xschemrc
+export PDK_ROOT PDK
+
+CELLS      := ankra_cell ankra_bias
+NETLISTS   := $(CELLS:%=build/%.spice)
+MAIN       := sp_hg sp_lp nf_hg tran
+CONFIGS    := $(wildcard signoff/*.toml)
+# ngspice start-up file for the project's own decks run outside signoff:
+# the kit's compiled device models, one thread.
+SPICEINIT  := build/spice/.spiceinit
+
+.PHONY: all netlists blocks tt choke test tools clean
+all: tt
+
+tools:
+	@for t in ngspice xschem tclsh signoff; do \
+	  command -v $$t >/dev/null || { echo "ankra: $$t is not installed (see README, Tools)" >&2; exit 1; }; done
+	@test -d $(KIT)/libs.tech/ngspice || { echo "ankra: no $(PDK) kit under PDK_ROOT=$(PDK_ROOT)" >&2; exit 1; }
+	@echo 'package require tcltest 2' | tclsh || { echo "ankra: tclsh has no tcltest" >&2; exit 1; }
+
+netlists: $(NETLISTS)
+
+# xschem needs a writable ~/.xschem; CI runs with an empty HOME.
+build/%.spice: xschem/%.sch $(wildcard xschem/*.sym) | tools
+	@mkdir -p build $${HOME:-/tmp}/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(CURDIR)/build -N $*.spice $<
+	@test -s $@ || { echo "ankra: xschem wrote no netlist for $*" >&2; exit 1; }
+
+$(SPICEINIT):
+	@mkdir -p $(dir $@)
+	@{ echo 'set num_threads=1'; \
+	   for f in $(KIT)/libs.tech/ngspice/osdi/*.osdi; do echo "osdi $$f"; done; } > $@
+
+blocks: $(NETLISTS) $(SPICEINIT)
+	@for deck in benches/blocks/*.sp; do \
+	  name=$$(basename $$deck .sp); mkdir -p build/blocks/$$name; \
+	  echo "== $$name"; \
+	  ( cd build/blocks/$$name && SPICE_USERINIT_DIR=$(CURDIR)/build/spice \
+	    ngspice -b $(CURDIR)/$$deck > run.log 2>&1 ) \
+	    || { echo "ankra: ngspice failed on $$deck, see build/blocks/$$name/run.log" >&2; exit 1; }; \
+	  ! grep -qiE '^(error|.*simulation\(s\) aborted)' build/blocks/$$name/run.log \
+	    || { echo "ankra: $$deck ran with errors, see build/blocks/$$name/run.log" >&2; exit 1; }; \
+	  grep -E '^[a-z_0-9]+ *= ' build/blocks/$$name/run.log || exit 1; \
+	done
+
+# The main job at tt, then one results table from the four runs' tables.
+tt: $(NETLISTS)
+	@for b in $(MAIN); do signoff sim signoff/ankra.toml $$b --corner tt --samples 0 || exit 1; done
+	@echo; echo "Results at tt (schematic):"
+	@for b in $(MAIN); do t=build/signoff/ankra.sim.$$b/spec/table.md; \
+	  test -s $$t || { echo "ankra: no table from $$b" >&2; exit 1; }; \
+	  if [ $$b = $(firstword $(MAIN)) ]; then head -2 $$t; fi; \
+	  tail -n +3 $$t | grep -v 'not measured'; done
+
+# The largest winding capacitance of the choke at which the rows still pass:
+# a copy of the project in build/choke/ with CP set on the choke's line of
+# spice/ankra.spice, sp_hg and sp_lp at every corner. Writes build/choke/sweep.txt.
+CHOKE_CP   := 40 100 160 220 280 340
+CORNERS    := tt ss_hot ss_cold ff_cold ff_hot
+choke: $(NETLISTS)
+	@rm -rf build/choke && mkdir -p build/choke/copy/build
+	@tar --exclude=./build --exclude=./.git -cf - . | tar -C build/choke/copy -xf -
+	@cp $(NETLISTS) build/choke/copy/build/
+	@cd build/choke/copy && for cp in $(CHOKE_CP); do \
+	  sed -i "s/^XLCH VDD d0 ankra_ind L=13n CP=.*/XLCH VDD d0 ankra_ind L=13n CP=$${cp}f/" spice/ankra.spice; \
+	  grep -q "CP=$${cp}f" spice/ankra.spice || { echo "ankra: the choke's line was not found" >&2; exit 1; }; \
+	  for c in $(CORNERS); do for b in sp_hg sp_lp; do \
+	    signoff sim signoff/ankra.toml $$b --corner $$c --samples 0 | grep " $$c:" | sed "s/^/CP=$${cp}f /" \
+	      || { echo "ankra: $$b failed at $$c, CP=$${cp}f" >&2; exit 1; }; \
+	  done; done; done | tee ../sweep.txt
+
+test: $(NETLISTS)
+	tclsh tests/all.tcl
+	@for c in $(CONFIGS); do case $$c in *.limits.toml) continue;; esac; \
+	  signoff run $$c || exit 1; done
+
+clean:
+	rm -rf build

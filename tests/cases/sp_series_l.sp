@@ -1,0 +1,14 @@
+* Series 2 nH between the ports: |S21| falls and |S11| rises across
+* 3.1 to 7 GHz (omega L = 39 to 88 ohm against 2 Z0 = 100 ohm).
+v1 in 0 dc 0 ac 1 portnum 1 z0 50
+v2 out 0 dc 0 ac 1 portnum 2 z0 50
+lser in out 2n
+.control
+set num_threads=1
+sp dec 200 100Meg 21G
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata sp.dat s_1_1 s_2_1 s_1_2 s_2_2
+.endc
+.end

@@ -1,0 +1,106 @@
+# Cases for scripts/vmax.tcl, the tran bench's highest-node figure.
+# Inputs: ideal-element decks in tests/cases/ with hand answers in their
+# comments, hand-written raw files there, and raw files that a case damages
+# on purpose (truncated, NaN) written here from a good one.
+
+package require tcltest 2
+namespace import ::tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set work [file join $root build tests vmax]
+file delete -force $work
+file mkdir $work [file join $work init]
+
+# Runs one deck of tests/cases/ with ngspice in the work folder, with no
+# user start-up file, in a fresh folder of its own, and returns the path of the raw file it wrote.
+proc vmax_sim {name} {
+    global root work
+    set run [file join $work $name]
+    file delete -force $run
+    file mkdir $run
+    set deck [file join $root tests cases $name.sp]
+    set init [file join $work init]
+    if {[catch {exec -ignorestderr sh -c "cd '$run' && SPICE_USERINIT_DIR='$init' ngspice -b '$deck'" > [file join $run $name.log]} msg]} {
+        error "ngspice failed on $name: $msg"
+    }
+    return [file join $run $name.raw]
+}
+
+# Runs vmax.tcl; returns {status output} with status 0 or 1.
+proc vmax_run {args} {
+    global root
+    set status [catch {exec tclsh [file join $root scripts vmax.tcl] {*}$args 2>@1} out]
+    return [list $status $out]
+}
+
+proc vmax_value {out} {
+    if {![regexp {vmax_v = (\S+)} $out -> v]} {
+        return "no figure in: $out"
+    }
+    return $v
+}
+
+test vmax-order-a {highest node first in the list; a 13 A branch current does not count} -body {
+    lassign [vmax_run [vmax_sim vmax_order_a]] status out
+    list $status [expr {abs([vmax_value $out] - 1.3) < 1e-6}] [regexp {v\(top\), 1e-0?9 s} $out]
+} -result {0 1 1}
+
+test vmax-order-b {highest node inside a subcircuit and last in the list} -body {
+    lassign [vmax_run [vmax_sim vmax_order_b]] status out
+    list $status [expr {abs([vmax_value $out] - 1.4) < 1e-6}] [string match {*v(x1.inner)*} $out]
+} -result {0 1 1}
+
+test vmax-missing {a missing file fails} -body {
+    lassign [vmax_run [file join $work no_such.raw]] status out
+    list $status [string match {*no such file*} $out] [string match {*vmax_v*} $out]
+} -result {1 1 0}
+
+test vmax-empty {an empty file fails} -body {
+    lassign [vmax_run [file join $root tests cases vmax_empty.raw]] status out
+    list $status [string match {*empty file*} $out]
+} -result {1 1}
+
+test vmax-header-only {a header with no data part fails} -body {
+    lassign [vmax_run [file join $root tests cases vmax_header_only.raw]] status out
+    list $status [string match {*no 'Binary:' line*} $out]
+} -result {1 1}
+
+test vmax-garbled {a garbled variable count fails} -body {
+    lassign [vmax_run [file join $root tests cases vmax_garbled_count.raw]] status out
+    list $status [string match {*garbled variable count*} $out]
+} -result {1 1}
+
+test vmax-ascii {an ASCII raw file fails} -body {
+    lassign [vmax_run [vmax_sim vmax_ascii]] status out
+    list $status [string match {*ASCII raw file*} $out]
+} -result {1 1}
+
+test vmax-truncated {a data part cut short fails} -body {
+    set good [vmax_sim vmax_order_a]
+    set fh [open $good rb]; set data [read $fh]; close $fh
+    set cut [file join $work vmax_truncated.raw]
+    set fh [open $cut wb]; puts -nonewline $fh [string range $data 0 end-13]; close $fh
+    lassign [vmax_run $cut] status out
+    list $status [string match {*truncated at point*} $out]
+} -result {1 1}
+
+test vmax-nan {a value that is not a number fails} -body {
+    set head "Title: * nan case\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 2\nNo. Points: 2\nVariables:\n\t0\ttime\ttime\n\t1\tv(a)\tvoltage\nBinary:\n"
+    set bad [file join $work vmax_nan.raw]
+    set fh [open $bad wb]
+    puts -nonewline $fh $head
+    puts -nonewline $fh [binary format q4 {0.0 0.5 1e-9 NaN}]
+    close $fh
+    lassign [vmax_run $bad] status out
+    list $status [string match {*not a finite number*} $out]
+} -result {1 1}
+
+test vmax-no-input {no file and no SIGNOFF_DIR fails} -body {
+    set saved [array get ::env SIGNOFF_DIR]
+    unset -nocomplain ::env(SIGNOFF_DIR)
+    lassign [vmax_run] status out
+    array set ::env $saved
+    list $status [string match {*SIGNOFF_DIR is not set*} $out]
+} -result {1 1}
+
+cleanupTests

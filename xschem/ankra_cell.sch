@@ -1,0 +1,196 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {ankra_cell: bandwidth-enhanced NMOS cascode cell of the distributed LNA (one of three on the lines).
+CS (MCS1..10) drives XA; L_C is not in the cell: the top level puts the inductor model ankra_ind from XA to XB;
+CG (MCG1..10) from XB to the drain line D, its gates on vcas_loc, an RF ground of its own (RCAS, CCAS).
+Supply VDD 1.08 to 1.32 V; drain line D about 0.93 to 1.17 V under it (architecture budget: choke drop about 150 mV); no node above 1.6 V.
+Bodies at VSS. EN=0: G and VCAS at VSS from the bias block (its run ankra_bias_tran: 2 nA per cell at tt).
+
+Operating point, tt, 27 C, D at 1.05 V, schematic, run benches/blocks/ankra_cell_ac.sp (high gain / low power):
+  cell current 3.50 / 2.10 mA (MODE=1 / MODE=0)
+  VGS(CS) = V(G) 0.564 / 0.526 V;  gm CS 41.6 / 29.3 mS;  gm CG 39.6 / 27.8 mS;  VGS(CG) 0.562 / 0.517 V
+  V(XA) = Vds CS 0.276 / 0.260 V (Vdsat CS 0.176 / 0.159 V, plus 0.1 V);  V(XB) 0.278 / 0.260 V
+  VCAS = V(vcas_loc) 0.839 / 0.778 V (bias rule VGS(CG) + Vdsat(CS) + 0.1 V)
+  C_in at G 448 / 417 fF (5 GHz; gate line load, Miller with 25 ohm at D);  C_out at D 187 / 179 fF (drain line load)
+  CG gates follow their source by 15 / 13 % at 3.1 GHz and 8 / 7 % at 20 GHz
+
+L_C from the maximally flat condition (Heydari, IEEE JSSC 2007, section III-A, eq. (3)),
+L_C = sqrt(2) (C_i,cg + C_o,cs) / g_m,cg^2, same run, capacitances at 5 GHz (high gain / low power):
+  C_i,cg into XB 150 / 161 fF;  C_o,cs at XA 317 / 274 fF (with G from 25 ohm, so gm Cgd Rs is in it);  g_m,cg 39.6 / 27.8 mS
+  L_C maximally flat 0.42 / 0.79 nH;  tuned in the run (flattest v(D)/v(G), G from 25 ohm, D into 25 ohm) 0.40 / 0.60 nH
+  product L_C = 0.45 nH (one value, both modes): high gain peaking 0.19 dB, -1 dB at 17.1 GHz;
+  low power no peaking, 0.46 dB down at 7 GHz, -1 dB at 13.4 GHz.
+
+Headroom, ss, -20 C, D at 0.93 V, 3.5 mA, run benches/blocks/ankra_cell_op.sp:
+  VCAS 0.905 V, 5 mV over the 0.9 V wanted for the bias block's PMOS source under VDD 1.08 V;
+  Vds CS 0.259 V = Vdsat 0.159 V + 0.1 V;  Vds CG 0.669 V = Vdsat 0.148 V + 0.3 V + 0.22 V margin.} -700 180 0 0 0.3 0.3 {}
+T {CG: 10 x sg13_lv_nmos rfmode=1, w=25u l=0.13u ng=5 (5 um fingers), the CS unit: gm 39.6 mS at 3.5 mA, C_i,cg 150 fF;
+ten instances keep the kit's 40 ohm rfmode gate resistance per instance near 4.6 ohm.
+The bias block's VCAS replica copies this unit.} 0 -400 0 0 0.25 0.25 {}
+T {CS: 10 x sg13_lv_nmos rfmode=1, w=25u l=0.13u ng=5 (5 um fingers): 41.6 mS at 3.5 mA for S21 = N gm Z/2
+(3 x 41.6 mS x 25 ohm); ten instances: gate resistance about 4.6 ohm instead of 46 ohm (design review R3).
+Fixed: the bias block's mirror replica is this unit.} 0 100 0 0 0.25 0.25 {}
+T {RCAS: rppd w=1u l=1.65u, 494 ohm at tt: decouples this cell's CG
+gates from the shared VCAS net (design review R9); w twice the kit
+minimum of 0.5 um so that width tolerance counts less; no DC current.
+CCAS: cap_rfcmim 31.5 x 31.5 um, wfeed 5u: 1.49 pF, 34 ohm at 3.1 GHz,
+2.8 ohm at 20 GHz, self-resonance 28.9 GHz, above the 20 GHz stability
+range (a larger plate resonates lower). Corner with RCAS 216 MHz.} -700 -40 0 0 0.25 0.25 {}
+C {iopin.sym} -600 -400 0 1 {name=p1 lab=G}
+C {iopin.sym} -600 -360 0 1 {name=p2 lab=D}
+C {iopin.sym} -600 -320 0 1 {name=p3 lab=XA}
+C {iopin.sym} -600 -280 0 1 {name=p4 lab=XB}
+C {iopin.sym} -600 -240 0 1 {name=p5 lab=VCAS}
+C {iopin.sym} -600 -200 0 1 {name=p6 lab=VSS}
+C {sg13g2_pr/rppd.sym} -400 -300 0 0 {name=RCAS w=1e-6 l=1.65e-6 model=rppd body=VSS spiceprefix=X b=0
+format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
+C {lab_pin.sym} -400 -330 0 0 {name=l_rcas_p sig_type=std_logic lab=VCAS}
+C {lab_pin.sym} -400 -270 0 0 {name=l_rcas_m sig_type=std_logic lab=vcas_loc}
+C {sg13g2_pr/cap_rfcmim.sym} -250 -120 0 0 {name=CCAS model=cap_rfcmim w=31.5e-6 l=31.5e-6 wfeed=5e-6 spiceprefix=X}
+C {lab_pin.sym} -250 -150 0 0 {name=l_ccas_c0 sig_type=std_logic lab=vcas_loc}
+C {lab_pin.sym} -250 -90 0 0 {name=l_ccas_c1 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -280 -120 0 0 {name=l_ccas_bn sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 -200 0 0 {name=MCG1 model=sg13_lv_nmos w=25u l=0.13u ng=5 rfmode=1 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng rfmode=@rfmode"}
+C {lab_pin.sym} -20 -200 0 0 {name=l_cg1_g sig_type=std_logic lab=vcas_loc}
+C {lab_pin.sym} 20 -200 0 1 {name=l_cg1_b sig_type=std_logic lab=VSS}
+N 20 -230 20 -280 {lab=D}
+N 20 -170 20 -120 {lab=XB}
+N 20 -280 270 -280 {lab=D}
+N 20 -120 270 -120 {lab=XB}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 250 -200 0 0 {name=MCG2 model=sg13_lv_nmos w=25u l=0.13u ng=5 rfmode=1 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng rfmode=@rfmode"}
+C {lab_pin.sym} 230 -200 0 0 {name=l_cg2_g sig_type=std_logic lab=vcas_loc}
+C {lab_pin.sym} 270 -200 0 1 {name=l_cg2_b sig_type=std_logic lab=VSS}
+N 270 -230 270 -280 {lab=D}
+N 270 -170 270 -120 {lab=XB}
+N 270 -280 520 -280 {lab=D}
+N 270 -120 520 -120 {lab=XB}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 500 -200 0 0 {name=MCG3 model=sg13_lv_nmos w=25u l=0.13u ng=5 rfmode=1 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng rfmode=@rfmode"}
+C {lab_pin.sym} 480 -200 0 0 {name=l_cg3_g sig_type=std_logic lab=vcas_loc}
+C {lab_pin.sym} 520 -200 0 1 {name=l_cg3_b sig_type=std_logic lab=VSS}
+N 520 -230 520 -280 {lab=D}
+N 520 -170 520 -120 {lab=XB}
+N 520 -280 770 -280 {lab=D}
+N 520 -120 770 -120 {lab=XB}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 750 -200 0 0 {name=MCG4 model=sg13_lv_nmos w=25u l=0.13u ng=5 rfmode=1 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng rfmode=@rfmode"}
+C {lab_pin.sym} 730 -200 0 0 {name=l_cg4_g sig_type=std_logic lab=vcas_loc}
+C {lab_pin.sym} 770 -200 0 1 {name=l_cg4_b sig_type=std_logic lab=VSS}
+N 770 -230 770 -280 {lab=D}
+N 770 -170 770 -120 {lab=XB}
+N 770 -280 1020 -280 {lab=D}
+N 770 -120 1020 -120 {lab=XB}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1000 -200 0 0 {name=MCG5 model=sg13_lv_nmos w=25u l=0.13u ng=5 rfmode=1 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng rfmode=@rfmode"}
+C {lab_pin.sym} 980 -200 0 0 {name=l_cg5_g sig_type=std_logic lab=vcas_loc}
+C {lab_pin.sym} 1020 -200 0 1 {name=l_cg5_b sig_type=std_logic lab=VSS}
+N 1020 -230 1020 -280 {lab=D}
+N 1020 -170 1020 -120 {lab=XB}
+N 1020 -280 1270 -280 {lab=D}
+N 1020 -120 1270 -120 {lab=XB}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1250 -200 0 0 {name=MCG6 model=sg13_lv_nmos w=25u l=0.13u ng=5 rfmode=1 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng rfmode=@rfmode"}
+C {lab_pin.sym} 1230 -200 0 0 {name=l_cg6_g sig_type=std_logic lab=vcas_loc}
+C {lab_pin.sym} 1270 -200 0 1 {name=l_cg6_b sig_type=std_logic lab=VSS}
+N 1270 -230 1270 -280 {lab=D}
+N 1270 -170 1270 -120 {lab=XB}
+N 1270 -280 1520 -280 {lab=D}
+N 1270 -120 1520 -120 {lab=XB}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1500 -200 0 0 {name=MCG7 model=sg13_lv_nmos w=25u l=0.13u ng=5 rfmode=1 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng rfmode=@rfmode"}
+C {lab_pin.sym} 1480 -200 0 0 {name=l_cg7_g sig_type=std_logic lab=vcas_loc}
+C {lab_pin.sym} 1520 -200 0 1 {name=l_cg7_b sig_type=std_logic lab=VSS}
+N 1520 -230 1520 -280 {lab=D}
+N 1520 -170 1520 -120 {lab=XB}
+N 1520 -280 1770 -280 {lab=D}
+N 1520 -120 1770 -120 {lab=XB}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1750 -200 0 0 {name=MCG8 model=sg13_lv_nmos w=25u l=0.13u ng=5 rfmode=1 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng rfmode=@rfmode"}
+C {lab_pin.sym} 1730 -200 0 0 {name=l_cg8_g sig_type=std_logic lab=vcas_loc}
+C {lab_pin.sym} 1770 -200 0 1 {name=l_cg8_b sig_type=std_logic lab=VSS}
+N 1770 -230 1770 -280 {lab=D}
+N 1770 -170 1770 -120 {lab=XB}
+N 1770 -280 2020 -280 {lab=D}
+N 1770 -120 2020 -120 {lab=XB}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2000 -200 0 0 {name=MCG9 model=sg13_lv_nmos w=25u l=0.13u ng=5 rfmode=1 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng rfmode=@rfmode"}
+C {lab_pin.sym} 1980 -200 0 0 {name=l_cg9_g sig_type=std_logic lab=vcas_loc}
+C {lab_pin.sym} 2020 -200 0 1 {name=l_cg9_b sig_type=std_logic lab=VSS}
+N 2020 -230 2020 -280 {lab=D}
+N 2020 -170 2020 -120 {lab=XB}
+N 2020 -280 2270 -280 {lab=D}
+N 2020 -120 2270 -120 {lab=XB}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2250 -200 0 0 {name=MCG10 model=sg13_lv_nmos w=25u l=0.13u ng=5 rfmode=1 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng rfmode=@rfmode"}
+C {lab_pin.sym} 2230 -200 0 0 {name=l_cg10_g sig_type=std_logic lab=vcas_loc}
+C {lab_pin.sym} 2270 -200 0 1 {name=l_cg10_b sig_type=std_logic lab=VSS}
+N 2270 -230 2270 -280 {lab=D}
+N 2270 -170 2270 -120 {lab=XB}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 0 0 0 {name=MCS1 model=sg13_lv_nmos w=25u l=0.13u ng=5 rfmode=1 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng rfmode=@rfmode"}
+C {lab_pin.sym} -20 0 0 0 {name=l_cs1_g sig_type=std_logic lab=G}
+N 20 -30 20 -70 {lab=XA}
+N 20 30 20 60 {lab=VSS}
+N 20 0 20 30 {lab=VSS}
+N 20 -70 270 -70 {lab=XA}
+N 20 60 270 60 {lab=VSS}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 250 0 0 0 {name=MCS2 model=sg13_lv_nmos w=25u l=0.13u ng=5 rfmode=1 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng rfmode=@rfmode"}
+C {lab_pin.sym} 230 0 0 0 {name=l_cs2_g sig_type=std_logic lab=G}
+N 270 -30 270 -70 {lab=XA}
+N 270 30 270 60 {lab=VSS}
+N 270 0 270 30 {lab=VSS}
+N 270 -70 520 -70 {lab=XA}
+N 270 60 520 60 {lab=VSS}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 500 0 0 0 {name=MCS3 model=sg13_lv_nmos w=25u l=0.13u ng=5 rfmode=1 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng rfmode=@rfmode"}
+C {lab_pin.sym} 480 0 0 0 {name=l_cs3_g sig_type=std_logic lab=G}
+N 520 -30 520 -70 {lab=XA}
+N 520 30 520 60 {lab=VSS}
+N 520 0 520 30 {lab=VSS}
+N 520 -70 770 -70 {lab=XA}
+N 520 60 770 60 {lab=VSS}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 750 0 0 0 {name=MCS4 model=sg13_lv_nmos w=25u l=0.13u ng=5 rfmode=1 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng rfmode=@rfmode"}
+C {lab_pin.sym} 730 0 0 0 {name=l_cs4_g sig_type=std_logic lab=G}
+N 770 -30 770 -70 {lab=XA}
+N 770 30 770 60 {lab=VSS}
+N 770 0 770 30 {lab=VSS}
+N 770 -70 1020 -70 {lab=XA}
+N 770 60 1020 60 {lab=VSS}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1000 0 0 0 {name=MCS5 model=sg13_lv_nmos w=25u l=0.13u ng=5 rfmode=1 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng rfmode=@rfmode"}
+C {lab_pin.sym} 980 0 0 0 {name=l_cs5_g sig_type=std_logic lab=G}
+N 1020 -30 1020 -70 {lab=XA}
+N 1020 30 1020 60 {lab=VSS}
+N 1020 0 1020 30 {lab=VSS}
+N 1020 -70 1270 -70 {lab=XA}
+N 1020 60 1270 60 {lab=VSS}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1250 0 0 0 {name=MCS6 model=sg13_lv_nmos w=25u l=0.13u ng=5 rfmode=1 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng rfmode=@rfmode"}
+C {lab_pin.sym} 1230 0 0 0 {name=l_cs6_g sig_type=std_logic lab=G}
+N 1270 -30 1270 -70 {lab=XA}
+N 1270 30 1270 60 {lab=VSS}
+N 1270 0 1270 30 {lab=VSS}
+N 1270 -70 1520 -70 {lab=XA}
+N 1270 60 1520 60 {lab=VSS}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1500 0 0 0 {name=MCS7 model=sg13_lv_nmos w=25u l=0.13u ng=5 rfmode=1 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng rfmode=@rfmode"}
+C {lab_pin.sym} 1480 0 0 0 {name=l_cs7_g sig_type=std_logic lab=G}
+N 1520 -30 1520 -70 {lab=XA}
+N 1520 30 1520 60 {lab=VSS}
+N 1520 0 1520 30 {lab=VSS}
+N 1520 -70 1770 -70 {lab=XA}
+N 1520 60 1770 60 {lab=VSS}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1750 0 0 0 {name=MCS8 model=sg13_lv_nmos w=25u l=0.13u ng=5 rfmode=1 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng rfmode=@rfmode"}
+C {lab_pin.sym} 1730 0 0 0 {name=l_cs8_g sig_type=std_logic lab=G}
+N 1770 -30 1770 -70 {lab=XA}
+N 1770 30 1770 60 {lab=VSS}
+N 1770 0 1770 30 {lab=VSS}
+N 1770 -70 2020 -70 {lab=XA}
+N 1770 60 2020 60 {lab=VSS}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2000 0 0 0 {name=MCS9 model=sg13_lv_nmos w=25u l=0.13u ng=5 rfmode=1 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng rfmode=@rfmode"}
+C {lab_pin.sym} 1980 0 0 0 {name=l_cs9_g sig_type=std_logic lab=G}
+N 2020 -30 2020 -70 {lab=XA}
+N 2020 30 2020 60 {lab=VSS}
+N 2020 0 2020 30 {lab=VSS}
+N 2020 -70 2270 -70 {lab=XA}
+N 2020 60 2270 60 {lab=VSS}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2250 0 0 0 {name=MCS10 model=sg13_lv_nmos w=25u l=0.13u ng=5 rfmode=1 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng rfmode=@rfmode"}
+C {lab_pin.sym} 2230 0 0 0 {name=l_cs10_g sig_type=std_logic lab=G}
+N 2270 -30 2270 -70 {lab=XA}
+N 2270 30 2270 60 {lab=VSS}
+N 2270 0 2270 30 {lab=VSS}
+C {lab_pin.sym} 2270 -280 0 1 {name=l_d sig_type=std_logic lab=D}
+C {lab_pin.sym} 2270 -120 0 1 {name=l_xb sig_type=std_logic lab=XB}
+C {lab_pin.sym} 2270 -70 0 1 {name=l_xa sig_type=std_logic lab=XA}
+C {lab_pin.sym} 2270 60 0 1 {name=l_vss sig_type=std_logic lab=VSS}

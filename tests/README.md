@@ -1,0 +1,150 @@
+# tests
+
+tcltest cases for ANKRA's own measurement scripts (scripts/, see
+scripts/README.md). They test product code: what signoff itself checks is
+not tested here.
+
+## Running
+
+    tclsh tests/all.tcl            # every tests/*.test, from the project root
+    tclsh tests/all.tcl 'sparam*'  # only the files whose name matches
+
+Needs `tclsh` 8.6 with tcltest 2.5 and `ngspice` on the PATH; no kit. A
+missing ngspice fails the cases that run it, and the run exits 1.
+
+all.tcl sources each `.test` file in a fresh child interpreter with tcltest
+and the `ankra::` helpers (defined in all.tcl), prints each failure as
+tcltest reports it (the case's body, and the result it got beside the one it
+should have), then:
+
+- `listed miss: NAME (FILE): REASON` for a failed case listed in
+  tests/misses.txt, and `FAILED: NAME (FILE)` for one that is not;
+- `listed miss now passes: NAME` for a listed case that passed;
+- `ERROR: ...` for a file that failed to load or ran no case;
+- `SKIPPED: ...` for skipped cases (none of these cases has a constraint);
+- last, the plain line `N passed, N failed`, tcltest's totals over all files.
+
+Exit status 1 if a case failed that tests/misses.txt does not list, a case
+was skipped, a file failed to load or ran no case, no file matched, or
+tests/misses.txt is missing; 0 otherwise.
+
+Each ngspice run gets a fresh folder `build/tests/CASE/` (deleted and made
+again), holding a link `spice` to the project's spice/ so that a deck
+includes `spice/ankra_ind.spice` by its path from the project root. ngspice
+runs in batch mode with `SPICE_USERINIT_DIR` set to the empty folder
+`build/tests/.userinit`, so no user start-up file loads; every deck sets
+`num_threads=1` itself. Runs are one at a time. A run that exits non-zero,
+logs an error line, or leaves no output file fails its case. The scripts run
+under the same `tclsh` with `SIGNOFF_DIR` and `SIGNOFF_TEMP` removed from
+their environment unless the case sets them.
+
+## Inputs
+
+tests/cases/ holds what the project wrote itself: ngspice decks of ideal R,
+L and C (`*.sp`, each with its reason in its header comment) and
+hand-written data files (`*.dat`). The hand answers are in comments beside
+each expected value in the `.test` files. The tolerances are far tighter
+than a factor of 2, a swapped port, a sign or the wrong end of a band would
+move a figure. Nothing is taken from elsewhere (tests/fixtures/ is not
+used by these cases).
+
+## Cases
+
+### sparam.test: sparam.tcl on ngspice runs of two-ports (decks sp_*.sp)
+
+| case | checks |
+|---|---|
+| sparam-pad6 | 6 dB T pad: S21 -6.0206 dB, S11 = S22 = 5e-7 (-126.02 dB, resistors typed to 6 digits), ripple 0, K = 2.125, \|D\| = 0.25 |
+| sparam-tee-unequal | resistive T 25/100/75 ohm: S11 = 11/47, S22 = 19/47 (a swapped port shows), S21 = 16/47, \|D\| = 1/47, K = 3.375 |
+| sparam-series-l | series 2 nH: S21 falls, so s21_min_db from 7 GHz and s21_max_db from 3.1 GHz; s11_max_db, s22_max_db from 7 GHz; s21_5g_db |
+| sparam-series-c | series 1 pF: S21 rises, so s21_min_db from 3.1 GHz; s11_max_db, s22_max_db from 3.1 GHz; s21_5g_db |
+| sparam-tee-rcr | T 25 ohm / shunt 10 pF / 150 ohm: K = 1 + 2 R1 R2 / X^2 least at 0.1 GHz, \|D\| largest at 0.1 GHz, S11 and S22 largest at 3.1 GHz |
+| sparam-tee-rlr | T 25 ohm / shunt 1 nH / 150 ohm: K least and \|D\| largest at 20 GHz, S11 and S22 largest at 7 GHz |
+| sparam-bench-sweep-short | the S-parameter bench's sweep `sp dec 200 100Meg 20G` ends at 19.95 GHz, so K to 20 GHz is refused as not covered |
+
+A series element alone (L, C, or R + L) always gives K = 1 exactly, whatever
+its value, so these cases take K from the two T networks, where K is finite,
+above 1 and has a closed form.
+
+### sparam_files.test: sparam.tcl on hand-written files (sp_*.dat)
+
+| case | checks |
+|---|---|
+| sparam-file-good | constant S11 = 0.1, S21 = -0.5, S12 = 0.05, S22 = 0.2j: every figure, K = 19.0205 (S22 read as real would give 19.0405) |
+| sparam-file-interp | two rows: band edges and -at interpolated on the complex values (a magnitude or nearest-point reading differs by over 1 dB) |
+| sparam-file-signoff-dir | no FILE: reads $SIGNOFF_DIR/sp.dat |
+| sparam-fail-no-input | no FILE, no SIGNOFF_DIR |
+| sparam-fail-missing, -missing-in-signoff-dir | a missing file |
+| sparam-fail-empty | an empty file |
+| sparam-fail-header-only | a header without rows |
+| sparam-fail-no-header, -wrong-header | no header line; S21 written before S11 |
+| sparam-fail-truncated | the last row cut after 7 of 9 columns |
+| sparam-fail-extra-column | rows of 10 columns |
+| sparam-fail-garbled-word, -garbled-nan, -garbled-inf | a value with a letter O for a zero; nan; -inf |
+| sparam-fail-falling, -repeated | 5 GHz before 3 GHz; 3 GHz twice |
+| sparam-fail-band-not-covered, -kband-not-covered, -at-not-covered | a grid that does not reach the band, the K band or -at |
+| sparam-fail-s12-zero | S12 = 0 inside the K band: K undefined |
+| sparam-fail-s21-zero | S21 = 0 inside the band: no dB value |
+| sparam-fail-band-reversed, -band-garbled, -unknown-option | bad options |
+
+Each failure case asks for a non-zero exit, nothing on stdout, and one line
+on stderr that names the file (or option) and the fault.
+
+### nf.test: nf.tcl on ngspice .noise runs (decks nf_*.sp)
+
+| case | checks |
+|---|---|
+| nf-pad6-quiet | matched 6 dB pad at 290 K, noiseless load: NF = 6.0206 dB to 0.001 dB (design review R6 asks 6.02 +- 0.02) |
+| nf-pad6-noisy-load | the same pad with a noisy 50 ohm load: F = 8, 9.0309 dB |
+| nf-pad6-quiet-27c | the quiet pad at 27 C: F = 1 + 3 T/T0, 6.1331 dB |
+| nf-through-85c | source into a noiseless load at 85 C: 0 dB (T0 in place of T reads 0.92 dB) |
+| nf-shunt-rc-rising | R + C branch: NF rises, nf_max_db from 7 GHz, nf_min_db from 3.1 GHz |
+| nf-shunt-rl-falling | R + L branch: NF falls, nf_max_db from 3.1 GHz, nf_min_db from 7 GHz |
+| nf-fail-wrong-rs, nf-fail-wrong-temp | -rs 100 on a 50 ohm run, -temp 125 on an 85 C run: F < 1 is refused |
+
+### nf_files.test: nf.tcl on hand-written files (nf_*.dat)
+
+| case | checks |
+|---|---|
+| nf-file-good | F = 1.5, 2, 2.5, 4, 4 at 1, 3, 5, 8, 10 GHz read at 290 K: edges interpolated (F = 2.025 at 3.1 GHz, 3.5 at 7 GHz), 5 GHz |
+| nf-file-temp-85 | the same file read at 85 C: F' = 1 + F - T/T0 |
+| nf-file-signoff-env | no FILE, no -temp: $SIGNOFF_DIR/nf.dat at $SIGNOFF_TEMP |
+| nf-file-temp-option-first | -temp wins over SIGNOFF_TEMP |
+| nf-file-rs-100 | the same file read with -rs 100: F/2 |
+| nf-fail-no-temperature | neither -temp nor SIGNOFF_TEMP: no silent default |
+| nf-fail-garbled-signoff-temp, -below-absolute-zero | a bad temperature |
+| nf-fail-no-input, -missing, -empty, -header-only, -no-header | missing or empty input |
+| nf-fail-truncated, -garbled-word, -garbled-nan, -negative | a damaged row |
+| nf-fail-falling | 5 GHz before 3 GHz |
+| nf-fail-band-not-covered, -at-not-covered | a grid that does not reach the band or -at |
+| nf-fail-rs-zero | -rs 0 |
+
+### inductor.test: the inductor model (deck ind_q.sp)
+
+| case | checks |
+|---|---|
+| inductor-q | spice/ankra_ind.spice alone at 10 GHz for 0.5, 1.6 and 15 nH: Q = Im Z/Re Z = 10 +- 0.2 (ANKRA architecture, "Inductor model"), and Q, Im Z and Re Z against the hand values (Q = 9.99510) to 1e-4 |
+
+### vmax.test
+
+The cases of scripts/vmax.tcl (the tran bench's highest-node figure) and
+their inputs tests/cases/vmax_*; what each checks is in the file.
+
+## Listed misses
+
+tests/misses.txt lists the cases that fail and stay in, one a line: the
+case name, then its reason. Lines starting with `#` are comments. A listed
+miss is printed as such and does not fail the run; it is never swapped for
+a case that passes.
+
+The list is empty: no case is a known miss.
+
+## Planted faults (tests/faults/)
+
+Each file is a patch that signoff's faults check applies to a copy of the
+project (a [[fault]] entry in signoff/ankra.toml); its first lines say that
+it is a deliberate test bug. None is ever applied to the product.
+
+| patch | the slip | must fail |
+|---|---|---|
+| rg_to_vss.patch | the gate-line termination R_G returned to VSS instead of the gate bias net: the cells lose their bias | spec:s21_hg, at every corner |
