@@ -1,6 +1,6 @@
 # Cases for scripts/vmax.tcl, the tran bench's highest-node figure.
 # Inputs: ideal-element decks in tests/cases/ with hand answers in their
-# comments, hand-written raw files there, and raw files that a case damages
+# comments, hand-written raw files there (named .raw.txt: hand-written inputs, not simulator output), and raw files that a case damages
 # on purpose (truncated, NaN) written here from a good one.
 
 package require tcltest 2
@@ -56,17 +56,17 @@ test vmax-missing {a missing file fails} -body {
 } -result {1 1 0}
 
 test vmax-empty {an empty file fails} -body {
-    lassign [vmax_run [file join $root tests cases vmax_empty.raw]] status out
+    lassign [vmax_run [file join $root tests cases vmax_empty.raw.txt]] status out
     list $status [string match {*empty file*} $out]
 } -result {1 1}
 
 test vmax-header-only {a header with no data part fails} -body {
-    lassign [vmax_run [file join $root tests cases vmax_header_only.raw]] status out
+    lassign [vmax_run [file join $root tests cases vmax_header_only.raw.txt]] status out
     list $status [string match {*no 'Binary:' line*} $out]
 } -result {1 1}
 
 test vmax-garbled {a garbled variable count fails} -body {
-    lassign [vmax_run [file join $root tests cases vmax_garbled_count.raw]] status out
+    lassign [vmax_run [file join $root tests cases vmax_garbled_count.raw.txt]] status out
     list $status [string match {*garbled variable count*} $out]
 } -result {1 1}
 
