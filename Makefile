@@ -90,6 +90,7 @@ choke: $(NETLISTS)
 
 test: $(NETLISTS)
 	tclsh tests/all.tcl
+	@echo; echo "Open items, not met or not built yet (signoff/pending):"; sed 's/^/  /' signoff/pending; echo
 	@for c in $(CONFIGS); do case $$c in *.limits.toml) continue;; esac; \
 	  signoff run $$c || exit 1; done
 

@@ -69,8 +69,15 @@ XCVG vg VSS cap_cmim w=115.4u l=115.4u
 
 * ---- cells ----------------------------------------------------------------
 * L_C between each CS drain (xa) and CG source (xb): the bandwidth
-* enhancement (specification, "The IP"), value from the cell's max-flat
-* sizing, tuned in the whole amplifier in both modes (see ankra_cell).
+* enhancement (specification, "The IP"). Maximally flat condition,
+* L_C = sqrt(2) (C_i,cg + C_o,cs) / g_m,cg^2, with the cell's figures at
+* 5 GHz (ankra_cell_ac, tt): high gain (150 + 317 fF) / (39.6 mS)^2 =
+* 0.42 nH, low power (161 + 274 fF) / (27.8 mS)^2 = 0.79 nH; the cell alone
+* is flattest with 0.45 nH for both modes. Tuned here in the whole amplifier
+* in both modes (sp_hg, sp_lp at tt, 0.3 to 0.75 nH): 0.6 nH gives the
+* highest least S21 of both modes with ripple under 1 dB (8.82 and
+* 5.15 dB; 0.45 nH gave 8.67 and 4.65 dB), the lines' own loss slope being
+* what the extra peaking of the cell makes up for.
 XCELL1 g1 d1 xa1 xb1 vcas1 VSS ankra_cell
 XCELL2 g2 d2 xa2 xb2 vcas2 VSS ankra_cell
 XCELL3 g3 d3 xa3 xb3 vcas3 VSS ankra_cell

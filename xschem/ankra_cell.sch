@@ -24,6 +24,7 @@ L_C = sqrt(2) (C_i,cg + C_o,cs) / g_m,cg^2, same run, capacitances at 5 GHz (hig
   L_C maximally flat 0.42 / 0.79 nH;  tuned in the run (flattest v(D)/v(G), G from 25 ohm, D into 25 ohm) 0.40 / 0.60 nH
   product L_C = 0.45 nH (one value, both modes): high gain peaking 0.19 dB, -1 dB at 17.1 GHz;
   low power no peaking, 0.46 dB down at 7 GHz, -1 dB at 13.4 GHz.
+  In the whole amplifier (spice/ankra.spice, sp_hg and sp_lp at tt) L_C is tuned to 0.6 nH, both modes.
 
 Headroom, ss, -20 C, D at 0.93 V, 3.5 mA, run benches/blocks/ankra_cell_op.sp:
   VCAS 0.905 V, 5 mV over the 0.9 V wanted for the bias block's PMOS source under VDD 1.08 V;

@@ -83,8 +83,10 @@ S22 <= -13 dB (met), K >= 1.2 (met), power <= 16 mW high gain and
 
 `make blocks` runs the leaf cells' own design benches (benches/blocks/),
 `make choke` the sweep of the choke's winding capacitance (docs/choke.md).
-`bash .ci/run` installs what is missing and runs `make test`; on this
-machine's 8 cores it took about 5 minutes (see the CI log's last line).
+`bash .ci/run` installs what is missing and runs `make test`; on a clean
+clone on 8 cores it took 153 s (the tcltest cases about 1 s, signoff's spec
+check 146 s, the planted fault 5 s). Its log ends on signoff's verdict,
+after a line with the time.
 
 ## Tools
 

@@ -105,3 +105,11 @@ that -rs or -temp does not match the deck; the script says so.
 The tran bench's highest-node figure, `vmax_v`, from the binary raw file
 `$SIGNOFF_DIR/tran.raw`. What it reads, prints and refuses is in the header
 of scripts/vmax.tcl; its cases are tests/vmax.test.
+
+## wrdata.tcl
+
+Not run on its own: sparam.tcl and nf.tcl source it for what they share
+(failing with one line, reading numbers, bands and options, reading a
+wrdata table with its header, and linear interpolation in frequency with
+the band's edges). Its faults are the scripts' faults above, and the same
+tcltest cases cover it through them.
