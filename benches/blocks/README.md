@@ -53,6 +53,17 @@ vcas_off_mv; i_cell_return_ma (6.8-6.9 us); vmax_v, the highest voltage on
 every bench net, every net of the block and the cell stacks' internal
 nets over the whole run.
 
+### ankra_bias_loop.sp
+
+The reference replica closes a loop (IREF drives Mref_cs's gate through
+the EN gate; Mref_cg's drain is the IREF node). An AC current into IREF
+reads the loop's impedance from 10 kHz to 100 GHz in both modes, with the
+operating point from .op; peak_hg_db and peak_lp_db are the peak of |Z|
+over its 10 kHz value. At tt: 3.28 dB and 3.43 dB, near 15 MHz (Ciref's
+pole); before Ciref the same study gave about 12 dB near 2 GHz at ss cold.
+Run at tt only; the corner runs of this study (ss cold, ff hot) were made
+outside the committed benches.
+
 ### Figures (schematic, tt, 1.2 V, 27 C)
 
 | figure | value | run |
