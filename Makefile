@@ -6,6 +6,7 @@
 #                   says which corner each runs at)
 #   make choke      the choke's winding capacitance swept over every corner,
 #                   S-parameter benches (a design record: docs/choke.md)
+#   make plots      docs/plots/*.png from sp_hg, sp_lp, nf_hg at tt (gnuplot)
 #   make test       what CI runs: the tcltest cases, then signoff on every
 #                   configuration in signoff/
 #
@@ -26,7 +27,7 @@ CONFIGS    := $(wildcard signoff/*.toml)
 # the kit's compiled device models, one thread.
 SPICEINIT  := build/spice/.spiceinit
 
-.PHONY: all netlists blocks tt choke test tools clean
+.PHONY: all netlists blocks tt choke plots test tools clean
 all: tt
 
 tools:
@@ -87,6 +88,14 @@ choke: $(NETLISTS)
 	    signoff sim signoff/ankra.toml $$b --corner $$c --samples 0 | grep " $$c:" | sed "s/^/CP=$${cp}f /" \
 	      || { echo "ankra: $$b failed at $$c, CP=$${cp}f" >&2; exit 1; }; \
 	  done; done; done | tee ../sweep.txt
+
+# The datasheet's main curves at tt. The PNGs are committed; this makes them.
+plots: $(NETLISTS)
+	@command -v gnuplot >/dev/null || { echo "ankra: gnuplot is not installed (Debian: gnuplot-nox)" >&2; exit 1; }
+	@for b in sp_hg sp_lp nf_hg; do signoff sim signoff/ankra.toml $$b --corner tt --samples 0 >/dev/null || exit 1; done
+	gnuplot -e "hg='build/signoff/ankra.sim.sp_hg/spec/sp_hg/tt/sp.dat'; \
+	  lp='build/signoff/ankra.sim.sp_lp/spec/sp_lp/tt/sp.dat'; \
+	  nf='build/signoff/ankra.sim.nf_hg/spec/nf_hg/tt/nf.dat'; out='docs/plots'" scripts/plots.gp
 
 test: $(NETLISTS)
 	tclsh tests/all.tcl

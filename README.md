@@ -64,6 +64,12 @@ the last three rows are the project's own.
 | off_current (own): EN low, VDD plus IREF | <= 5 uA | 0.06 uA | | 0.56 uA (ff_hot) | schematic | tran |
 | main_return (own): gain after EN off and on | >= 7 dB | 9.09 dB | | 8.02 dB (ss_hot) | schematic | tran |
 
+![S-parameters at tt](docs/plots/sparams_tt.png)
+![Noise figure at tt](docs/plots/nf_tt.png)
+
+The curves at tt, schematic, from `make plots` (docs/plots/). The noise
+figure is highest at the band's top, 4.32 dB at 7 GHz.
+
 Bias at tt, from the same transient: each cell 3.47 mA in high gain, 2.10 mA
 in low power; VDD - V(IREF) = 0.64 V; least CS Vds 0.17 V and least CG Vds
 0.46 V during the -10 dBm tone. The highest voltage of the run is on the
@@ -82,7 +88,8 @@ S22 <= -13 dB (met), K >= 1.2 (met), power <= 16 mW high gain and
     make test     # what CI runs: tclsh tests/all.tcl, then signoff run on each configuration
 
 `make blocks` runs the leaf cells' own design benches (benches/blocks/),
-`make choke` the sweep of the choke's winding capacitance (docs/choke.md).
+`make choke` the sweep of the choke's winding capacitance (docs/choke.md),
+`make plots` the curves above (needs gnuplot).
 `bash .ci/run` installs what is missing and runs `make test`; on a clean
 clone on 8 cores it took 153 s (the tcltest cases about 1 s, signoff's spec
 check 146 s, the planted fault 5 s). Its log ends on signoff's verdict,
@@ -108,7 +115,7 @@ after a line with the time.
 | scripts/ | the measurement scripts (S-parameters, noise figure, highest node) |
 | tests/ | tcltest cases of the scripts, their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configuration, the copy of the locked limits, and the pending list |
-| docs/ | design failures, the design review's findings with their runs, the choke condition |
+| docs/ | design failures, the design review's findings with their runs, the choke condition, the plots |
 
 Generated files (netlists, runs, raw files) go to build/ and are never
 committed.
