@@ -91,9 +91,10 @@ S22 <= -13 dB (met), K >= 1.2 (met), power <= 16 mW high gain and
 `make choke` the sweep of the choke's winding capacitance (docs/choke.md),
 `make plots` the curves above (needs gnuplot).
 `bash .ci/run` installs what is missing and runs `make test`; on a clean
-clone on 8 cores it took 153 s (the tcltest cases about 1 s, signoff's spec
-check 146 s, the planted fault 5 s). Its log ends on signoff's verdict,
-after a line with the time.
+clone on 8 cores, with an empty HOME, it took 191 s (the tcltest cases
+about 1 s, signoff's spec check 185 s, the planted fault 4 s), well inside
+the 30 minutes aimed at. Its log ends on signoff's verdict, after a line
+with the time.
 
 ## Tools
 
