@@ -5,8 +5,9 @@
 *   R_S = 1 ohm per nH   series metal loss (TopMetal2, 11 mohm/sq, about
 *                        90 squares per nH); sets a choke's DC drop
 *   R_P = 747 ohm per nH across both ends (substrate and skin loss lumped)
-* so that Q = omega*L ... with both losses is 10.0 at 10 GHz, about 13.5 at
-* 5 GHz, 13 at 3.1 GHz and 6 at 20 GHz.
+* so that the whole, Z = (R_S + j omega L) || R_P, has Q = Im Z / Re Z of
+* 10.0 at 10 GHz (9.995 for any L), 13.5 at 5 GHz, 12.9 at 3.1 GHz and 5.7
+* at 20 GHz.
 *
 * CP is the winding's own shunt capacitance, across both ends. It is zero for
 * the line inductors, whose plate and wire capacitance is counted in the line
