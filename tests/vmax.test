@@ -1,7 +1,8 @@
 # Cases for scripts/vmax.tcl, the tran bench's highest-node figure.
 # Inputs: ideal-element decks in tests/cases/ with hand answers in their
-# comments, hand-written raw files there (named .raw.txt: hand-written inputs, not simulator output), and raw files that a case damages
-# on purpose (truncated, NaN) written here from a good one.
+# comments, hand-written raw files there (named .raw.txt: hand-written
+# inputs, not simulator output), and raw files that a case damages on
+# purpose (truncated, NaN) written here from a good one.
 
 package require tcltest 2
 namespace import ::tcltest::*

@@ -77,10 +77,6 @@ xload3 d3 vg vcas 0 cell_dc
 
 .option method=gear reltol=1e-4
 
-
-
-
-
 .control
 set num_threads=1
 * high gain (MODE=1), then low power (MODE=0)

@@ -91,8 +91,8 @@ S22 <= -13 dB (met), K >= 1.2 (met), power <= 16 mW high gain and
 `make choke` the sweep of the choke's winding capacitance (docs/choke.md),
 `make plots` the curves above (needs gnuplot).
 `bash .ci/run` installs what is missing and runs `make test`; on a clean
-clone on 8 cores, with an empty HOME, it took 191 s (the tcltest cases
-about 1 s, signoff's spec check 185 s, the planted fault 4 s), well inside
+clone on 8 cores, with an empty HOME, it took 188 s (the tcltest cases
+about 1 s, signoff's spec check 180 s, the planted fault 5 s), well inside
 the 30 minutes aimed at. Its log ends on signoff's verdict, after a line
 with the time.
 
