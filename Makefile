@@ -5,8 +5,12 @@
 #   make blocks     each leaf cell's own design benches (benches/blocks/README.md
 #                   says which corner each runs at)
 #   make choke      the choke's winding capacitance swept over every corner,
-#                   S-parameter benches (a design record: docs/choke.md)
-#   make plots      docs/plots/*.png from sp_hg, sp_lp, nf_hg at tt (gnuplot)
+#                   S-parameter benches (a design record: doc/choke.md)
+#   make plots      doc/plots/*.png from sp_hg, sp_lp, nf_hg at tt (gnuplot)
+#   make layout     build/gds/*.gds from the Magic scripts in layout/, and
+#                   build/merged/*.spice, the extracted netlists simulated
+#   make layout-plots  doc/plots/*_layout.png from those GDS files (KLayout)
+#   make crossings  the crossings of the specification's ranges (outside CI)
 #   make test       what CI runs: the tcltest cases, then signoff on every
 #                   configuration in signoff/
 #
@@ -26,17 +30,45 @@ CONFIGS    := $(wildcard signoff/*.toml)
 # ngspice start-up file for the project's own decks run outside signoff:
 # the kit's compiled device models, one thread.
 SPICEINIT  := build/spice/.spiceinit
+LAYOUTS    := $(CELLS:%=build/gds/%.gds)
+MERGED     := $(CELLS:%=build/merged/%.spice)
+MAGICRC    := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
 
-.PHONY: all netlists blocks tt choke plots test tools clean
+.PHONY: all netlists layout layout-plots blocks tt choke plots test tools clean
 all: tt
 
 tools:
-	@for t in ngspice xschem tclsh signoff; do \
+	@for t in ngspice xschem tclsh signoff magic netgen; do \
 	  command -v $$t >/dev/null || { echo "ankra: $$t is not installed (see README, Tools)" >&2; exit 1; }; done
 	@test -d $(KIT)/libs.tech/ngspice || { echo "ankra: no $(PDK) kit under PDK_ROOT=$(PDK_ROOT)" >&2; exit 1; }
 	@echo 'package require tcltest 2' | tclsh || { echo "ankra: tclsh has no tcltest" >&2; exit 1; }
+	@$(PYTHON_EXE) -c 'import klayout.db' || { echo "ankra: $(PYTHON_EXE) has no klayout module (README, Tools)" >&2; exit 1; }
 
 netlists: $(NETLISTS)
+
+# LAYOUT
+# Each script draws its cell and writes build/gds/CELL.gds. Magic leaves
+# EXTBlock off the rppd bodies, so scripts/extblock.py adds it after.
+layout: $(LAYOUTS) $(MERGED)
+
+build/gds/%.gds: layout/%.tcl scripts/extblock.py | tools
+	@mkdir -p build/gds build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl > build/layout/$*.log 2>&1 < /dev/null \
+	  || { echo "ankra: magic failed on layout/$*.tcl, see build/layout/$*.log" >&2; exit 1; }
+	@test -s $@ || { echo "ankra: layout/$*.tcl wrote no $@, see build/layout/$*.log" >&2; exit 1; }
+	$(PYTHON_EXE) scripts/extblock.py $@
+
+# The netlists that the amplifier's rows simulate: Magic's extraction (by
+# signoff), each transistor's fingers joined back into its drawn instances.
+build/merged/%.spice: build/gds/%.gds build/%.spice scripts/merge_fingers.tcl
+	signoff extract signoff/$*.toml $*
+	tclsh scripts/merge_fingers.tcl build/extracted/$*.spice build/$*.spice $@
+
+# Pictures of the drawn cells for the documentation (committed).
+layout-plots: $(LAYOUTS)
+	@for c in $(CELLS); do \
+	  $(PYTHON_EXE) scripts/layout_png.py build/gds/$$c.gds $(KIT)/libs.tech/klayout/tech/sg13g2.lyp doc/plots/$${c}_layout.png || exit 1; done
 
 # xschem needs a writable ~/.xschem; CI runs with an empty HOME.
 build/%.spice: xschem/%.sch $(wildcard xschem/*.sym) | tools
@@ -64,7 +96,7 @@ blocks: $(NETLISTS) $(SPICEINIT)
 	done
 
 # The main job at tt, then one results table from the four runs' tables.
-tt: $(NETLISTS)
+tt: $(NETLISTS) $(LAYOUTS) $(MERGED)
 	@for b in $(MAIN); do signoff sim signoff/ankra.toml $$b --corner tt --samples 0 || exit 1; done
 	@echo; echo "Results at tt (schematic):"
 	@for b in $(MAIN); do t=build/signoff/ankra.sim.$$b/spec/table.md; \
@@ -74,30 +106,46 @@ tt: $(NETLISTS)
 
 # The largest winding capacitance of the choke at which the rows still pass:
 # a copy of the project in build/choke/ with CP set on the choke's line of
-# spice/ankra.spice, sp_hg and sp_lp at every corner. Writes build/choke/sweep.txt.
+# spice/ankra.spice, the extracted core, sp_hg and sp_lp at every corner,
+# then 12 mismatch samples at ss_hot, whose mean less three sigma is judged.
+# Writes build/choke/sweep.txt.
 CHOKE_CP   := 40 100 160 220 280 340
 CORNERS    := tt ss_hot ss_cold ff_cold ff_hot
-choke: $(NETLISTS)
-	@rm -rf build/choke && mkdir -p build/choke/copy/build
+choke: $(NETLISTS) $(LAYOUTS) $(MERGED)
+	@rm -rf build/choke && mkdir -p build/choke/copy/build/gds
 	@tar --exclude=./build --exclude=./.git -cf - . | tar -C build/choke/copy -xf -
 	@cp $(NETLISTS) build/choke/copy/build/
+	@cp $(LAYOUTS) build/choke/copy/build/gds/
+	@mkdir -p build/choke/copy/build/merged && cp $(MERGED) build/choke/copy/build/merged/
 	@cd build/choke/copy && for cp in $(CHOKE_CP); do \
 	  sed -i "s/^XLCH VDD d0 ankra_ind L=13n CP=.*/XLCH VDD d0 ankra_ind L=13n CP=$${cp}f/" spice/ankra.spice; \
 	  grep -q "CP=$${cp}f" spice/ankra.spice || { echo "ankra: the choke's line was not found" >&2; exit 1; }; \
 	  for c in $(CORNERS); do for b in sp_hg sp_lp; do \
-	    signoff sim signoff/ankra.toml $$b --corner $$c --samples 0 | grep " $$c:" | sed "s/^/CP=$${cp}f /" \
+	    signoff sim signoff/ankra.toml $$b --corner $$c --samples 0 -j 2 | grep " $$c:" | sed "s/^/CP=$${cp}f /" \
 	      || { echo "ankra: $$b failed at $$c, CP=$${cp}f" >&2; exit 1; }; \
-	  done; done; done | tee ../sweep.txt
+	  done; done; \
+	  for b in sp_hg sp_lp; do \
+	    signoff sim signoff/ankra.toml $$b --corner ss_hot --samples 12 -j 2 | grep "3sigma" | sed "s/^/CP=$${cp}f /" \
+	      || { echo "ankra: $$b mismatch failed at ss_hot, CP=$${cp}f" >&2; exit 1; }; \
+	  done; done | tee ../sweep.txt
 
 # The datasheet's main curves at tt. The PNGs are committed; this makes them.
-plots: $(NETLISTS)
+plots: $(NETLISTS) $(LAYOUTS) $(MERGED)
 	@command -v gnuplot >/dev/null || { echo "ankra: gnuplot is not installed (Debian: gnuplot-nox)" >&2; exit 1; }
 	@for b in sp_hg sp_lp nf_hg; do signoff sim signoff/ankra.toml $$b --corner tt --samples 0 >/dev/null || exit 1; done
 	gnuplot -e "hg='build/signoff/ankra.sim.sp_hg/spec/sp_hg/tt/sp.dat'; \
 	  lp='build/signoff/ankra.sim.sp_lp/spec/sp_lp/tt/sp.dat'; \
-	  nf='build/signoff/ankra.sim.nf_hg/spec/nf_hg/tt/nf.dat'; out='docs/plots'" scripts/plots.gp
+	  nf='build/signoff/ankra.sim.nf_hg/spec/nf_hg/tt/nf.dat'; out='doc/plots'" scripts/plots.gp
 
-test: $(NETLISTS)
+# CROSSINGS
+# Outside CI: each block's op bench, sp_hg, sp_lp and nf_hg at the crossings
+# of the specification's ranges, tran at three of them (benches/crossings.toml),
+# two runs at a time. Writes build/crossings/table.md.
+.PHONY: crossings
+crossings: $(NETLISTS) $(LAYOUTS) $(MERGED)
+	tclsh scripts/crossings.tcl
+
+test: $(NETLISTS) $(LAYOUTS) $(MERGED)
 	tclsh tests/all.tcl
 	@echo; echo "Open items, not met or not built yet (signoff/pending):"; sed 's/^/  /' signoff/pending; echo
 	@for c in $(CONFIGS); do case $$c in *.limits.toml) continue;; esac; \

@@ -5,7 +5,7 @@
 # hg and lp are sp.dat of sp_hg and sp_lp (wrdata: f, re and im of S11 S21
 # S12 S22), nf is nf.dat of nf_hg (f, inoise, onoise). Writes
 # DIR/sparams_tt.png and DIR/nf_tt.png. Run by `make plots`, which makes the
-# files with signoff sim at tt; the PNGs in docs/plots/ are its output.
+# files with signoff sim at tt; the PNGs in doc/plots/ are its output.
 
 k = 1.380649e-23
 T0 = 290.0
@@ -20,7 +20,7 @@ set key bottom right
 set xlabel "frequency (GHz)"
 
 set output out."/sparams_tt.png"
-set title "ANKRA S-parameters, tt, 1.2 V, 27 C (schematic; make plots)"
+set title "ANKRA S-parameters, tt, 1.2 V, 27 C (extracted core; make plots)"
 set ylabel "dB"
 set xrange [0.5:12]
 set yrange [-35:15]
@@ -34,7 +34,7 @@ plot hg u ($1/1e9):(db($4,$5)) w l lw 2 t "S21 high gain", \
      lp u ($1/1e9):(db($8,$9)) w l dt 3 t "S22 low power"
 
 set output out."/nf_tt.png"
-set title "ANKRA noise figure, high gain, tt, 1.2 V, 27 C (schematic; make plots)"
+set title "ANKRA noise figure, high gain, tt, 1.2 V, 27 C (extracted core; make plots)"
 set ylabel "NF (dB, IEEE, source at 290 K)"
 set xrange [2:10]
 set yrange [0:8]

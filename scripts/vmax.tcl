@@ -1,146 +1,82 @@
-# vmax.tcl: the highest node voltage over a whole transient run.
-#
-#   tclsh scripts/vmax.tcl ?FILE?
-#
-# Reads an ngspice binary raw file (the deck's `write tran.raw`; FILE
-# defaults to $SIGNOFF_DIR/tran.raw) and prints
-#   vmax_v = <the largest value of any voltage vector at any time point>
-#   vmax at node <its name>, <time> s
-# Every node voltage counts: the top-level nets, every internal node of the
-# cells and the device models' internal terminals (di, si, gp, bp, ...), and
-# the bench's own nodes (which all stay at or below the supply). Branch
-# currents do not, nor the state unknowns that the compiled (OSDI) device
-# models add and ngspice types as voltages though they hold no node
-# voltage: names ending in #intN, #noi, #flow(...) or #implicit_equation_N.
-#
-# It fails (exit 1, one line on stderr, no figure) on a missing or empty
-# file, a header it can't read, a complex or ASCII raw file, no voltage
-# vector, a truncated data part, and any value that is not a finite number.
+set prog vmax.tcl
+set usage "usage: tclsh scripts/vmax.tcl ?-within INSTANCE? ?-pins {NODE ...}? ?FILE?"
+source [file join [file dirname [info script]] rawfile.tcl]
 
-proc fail {msg} {
-    puts stderr "vmax.tcl: $msg"
-    exit 1
+# OPTIONS
+set within ""
+set pins {}
+set file ""
+for {set i 0} {$i < [llength $argv]} {incr i} {
+    set arg [lindex $argv $i]
+    if {$arg in {-within -pins}} {
+        if {$i + 1 >= [llength $argv]} { fail $arg "needs a value; $usage" }
+        set [string range $arg 1 end] [string tolower [lindex $argv [incr i]]]
+    } elseif {[string match -* $arg] || $file ne ""} {
+        fail $arg "unknown argument; $usage"
+    } else {
+        set file $arg
+    }
 }
+if {[llength $pins] && $within eq ""} { fail -pins "needs -within; $usage" }
 
-proc rawfile {argv} {
-    if {[llength $argv] > 1} {
-        fail "usage: tclsh scripts/vmax.tcl ?FILE?"
-    }
-    if {[llength $argv] == 1} {
-        return [lindex $argv 0]
-    }
-    if {![info exists ::env(SIGNOFF_DIR)]} {
-        fail "no FILE given and SIGNOFF_DIR is not set"
-    }
-    return [file join $::env(SIGNOFF_DIR) tran.raw]
-}
-
-# Reads the header up to the line "Binary:". Returns a dict with nvars,
-# npoints and the list of {index name type}.
-proc header {fh path} {
-    set info [dict create]
-    set vars {}
-    set invars 0
-    while {[gets $fh line] >= 0} {
-        if {$line eq "Binary:"} {
-            foreach key {nvars npoints} {
-                if {![dict exists $info $key]} {
-                    fail "$path: the header has no count of [expr {$key eq "nvars" ? "variables" : "points"}]"
-                }
-            }
-            if {[llength $vars] != [dict get $info nvars]} {
-                fail "$path: the header lists [llength $vars] variables, not [dict get $info nvars]"
-            }
-            dict set info vars $vars
-            return $info
-        }
-        if {$line eq "Values:"} {
-            fail "$path: an ASCII raw file; the bench writes a binary one"
-        }
-        if {$invars} {
-            set words [regexp -inline -all {\S+} $line]
-            if {[llength $words] < 3 || ![string is integer -strict [lindex $words 0]]
-                || [lindex $words 0] != [llength $vars]} {
-                fail "$path: a garbled variable line: $line"
-            }
-            lappend vars [list [lindex $words 0] [lindex $words 1] [lrange $words 2 end]]
+# NODES
+# The unknowns inside compiled (OSDI) devices (name#...) stay out. They are
+# typed as voltages, but with the kit's RF model #bs and #bd hold its NQS
+# states (-0.22 V at rest with every terminal at or above 0 V) and #di reads
+# 0 V on a drain at 1 V. Saved device parameters (@...) stay out too.
+set raw [raw_open [raw_path $file]]
+set path [dict get $raw path]
+set picked {}
+set names {}
+set found {}
+foreach var [dict get $raw vars] {
+    lassign $var index name type
+    if {$type ne "voltage"} continue
+    if {![regexp {^v\((.*)\)$} $name -> node]} { set node $name }
+    if {[string first # $node] >= 0} continue
+    if {[string index $node 0] eq "@"} continue
+    if {$within ne ""} {
+        set node [string tolower $node]
+        if {$node in $pins} {
+            lappend found $node
+        } elseif {![string match "$within.*" $node]} {
             continue
         }
-        switch -regexp -matchvar m -- $line {
-            {^Flags:\s*(.*)$} {
-                if {[string trim [lindex $m 1]] ne "real"} {
-                    fail "$path: flags '[lindex $m 1]'; a transient raw file is real"
-                }
-            }
-            {^No\. Variables:\s*(\S+)\s*$} {
-                if {![string is integer -strict [lindex $m 1]] || [lindex $m 1] < 2} {
-                    fail "$path: a garbled variable count: $line"
-                }
-                dict set info nvars [lindex $m 1]
-            }
-            {^No\. Points:\s*(\S+)\s*$} {
-                if {![string is integer -strict [lindex $m 1]] || [lindex $m 1] < 1} {
-                    fail "$path: a garbled or zero point count: $line"
-                }
-                dict set info npoints [lindex $m 1]
-            }
-            {^Variables:\s*$} {
-                set invars 1
-            }
-        }
     }
-    fail "$path: no 'Binary:' line; the file is empty, truncated or not an ngspice raw file"
+    lappend picked $index
+    lappend names $name
+}
+if {![llength $picked]} {
+    if {$within ne ""} { fail $path "no node of instance $within" }
+    fail $path "no voltage vector"
+}
+foreach pin $pins {
+    if {$pin ni $found} { fail $path "no node $pin (named in -pins)" }
 }
 
-proc vmax {path} {
-    if {![file exists $path]} {
-        fail "$path: no such file (did the transient run?)"
+# HIGHEST AND LEAST
+set top -Inf
+set bottom Inf
+set npoints [dict get $raw npoints]
+for {set p 0} {$p < $npoints} {incr p} {
+    set values [raw_point raw]
+    set some [lmap i $picked {lindex $values $i}]
+    if {[catch {tcl::mathfunc::max {*}$some} high] || [catch {tcl::mathfunc::min {*}$some} low]
+            || ![finite $high] || ![finite $low]} {
+        fail $path "a value that is not a finite number at point $p"
     }
-    if {[file size $path] == 0} {
-        fail "$path: empty file"
+    if {$high > $top} {
+        set top $high
+        set where_top "[lindex $names [lsearch -exact -real $some $high]], [format %.9g [lindex $values 0]] s"
     }
-    set fh [open $path rb]
-    set info [header $fh $path]
-    set nvars [dict get $info nvars]
-    set npoints [dict get $info npoints]
-    set volts {}
-    set names {}
-    foreach v [dict get $info vars] {
-        lassign $v index name type
-        if {$type eq "voltage" && ![regexp {#(int[0-9]+|noi|flow\(.*\)|implicit_equation_[0-9]+)\)?$} $name]} {
-            lappend volts $index
-            lappend names $name
-        }
+    if {$low < $bottom} {
+        set bottom $low
+        set where_bottom "[lindex $names [lsearch -exact -real $some $low]], [format %.9g [lindex $values 0]] s"
     }
-    if {![llength $volts]} {
-        fail "$path: no voltage vector"
-    }
-    set width [expr {8 * $nvars}]
-    set best -Inf
-    set where ""
-    for {set p 0} {$p < $npoints} {incr p} {
-        set chunk [read $fh $width]
-        if {[string length $chunk] != $width} {
-            fail "$path: truncated at point $p of $npoints"
-        }
-        binary scan $chunk q$nvars values
-        set picked [lmap i $volts {lindex $values $i}]
-        if {[catch {tcl::mathfunc::max {*}$picked} top] || $top != $top || $top in {Inf -Inf}} {
-            fail "$path: a value that is not a finite number at point $p"
-        }
-        if {$top > $best} {
-            set best $top
-            set k [lsearch -exact -real $picked $top]
-            set where "[lindex $names $k], [lindex $values 0] s"
-        }
-    }
-    if {[string length [read $fh 1]]} {
-        fail "$path: more data than the header's $npoints points"
-    }
-    close $fh
-    return [list $best $where]
 }
+raw_close raw
 
-lassign [vmax [rawfile $argv]] best where
-puts [format "vmax_v = %.6g" $best]
-puts "vmax at node $where"
+puts [format "vmax_v = %.6g" $top]
+puts [format "vmin_v = %.6g" $bottom]
+puts "vmax at node $where_top"
+puts "vmin at node $where_bottom"

@@ -1,4 +1,4 @@
-# Cases for scripts/vmax.tcl, the tran bench's highest-node figure.
+# Cases for scripts/vmax.tcl, the tran bench's highest and least node figures.
 # Inputs: ideal-element decks in tests/cases/ with hand answers in their
 # comments, hand-written raw files there (named .raw.txt: hand-written
 # inputs, not simulator output), and raw files that a case damages on
@@ -102,6 +102,89 @@ test vmax-no-input {no file and no SIGNOFF_DIR fails} -body {
     lassign [vmax_run] status out
     array set ::env $saved
     list $status [string match {*SIGNOFF_DIR is not set*} $out]
+} -result {1 1}
+
+# --- the least node and the node set (-within, -pins) ---------------------
+
+# Value of figure NAME in OUT, or "" if absent
+proc vmax_figure {out name} {
+    if {![regexp -line "^$name = (\\S+)\$" $out -> v]} { return "" }
+    return $v
+}
+
+proc close_to {value expected} {
+    expr {$value ne "" && abs($value - $expected) < 1e-6}
+}
+
+# A binary raw file of a transient: NAMES and TYPES of the vectors, time
+# first, and ROWS of values
+proc vmax_write_raw {path names types rows} {
+    set head "Title: * hand-written case\nPlotname: Transient Analysis\nFlags: real\n"
+    append head "No. Variables: [llength $names]\nNo. Points: [llength $rows]\nVariables:\n"
+    foreach n $names t $types i [lsearch -all $names *] {
+        append head "\t$i\t$n\t$t\n"
+    }
+    append head "Binary:\n"
+    set fh [open $path wb]
+    puts -nonewline $fh $head
+    foreach row $rows { puts -nonewline $fh [binary format q* $row] }
+    close $fh
+    return $path
+}
+
+test vmin-order-a-every-node {every node: the bench node's extremes} -body {
+    lassign [vmax_run [vmax_sim vmin_order_a]] status out
+    list $status [close_to [vmax_figure $out vmax_v] 1.5] [close_to [vmax_figure $out vmin_v] -0.9] \
+        [regexp {vmin at node v\(bench\), 2e-0?9 s} $out]
+} -result {0 1 1 1}
+
+test vmin-order-a-within {inside x1 and its pin: the lowest node first in the list} -body {
+    lassign [vmax_run -within x1 -pins pin [vmax_sim vmin_order_a]] status out
+    list $status [close_to [vmax_figure $out vmax_v] 1.2] [regexp {vmax at node v\(x1\.alpha\), 2e-0?9 s} $out] \
+        [close_to [vmax_figure $out vmin_v] -0.6] [regexp {vmin at node v\(x1\.alpha\), 1e-0?9 s} $out]
+} -result {0 1 1 1 1}
+
+test vmin-order-b-within {inside x1: the lowest node last in the list} -body {
+    lassign [vmax_run -within x1 [vmax_sim vmin_order_b]] status out
+    list $status [close_to [vmax_figure $out vmax_v] 1.1] [regexp {vmax at node v\(x1\.zeta\), 2\.5e-0?9 s} $out] \
+        [close_to [vmax_figure $out vmin_v] -0.7] [regexp {vmin at node v\(x1\.zeta\), 1\.5e-0?9 s} $out]
+} -result {0 1 1 1 1}
+
+test vmin-order-b-pin {a pin named in -pins counts} -body {
+    lassign [vmax_run -within x1 -pins pin [vmax_sim vmin_order_b]] status out
+    list $status [close_to [vmax_figure $out vmin_v] -0.8] [regexp {vmin at node v\(pin\), 2\.5e-0?9 s} $out]
+} -result {0 1 1}
+
+test vmin-device-unknowns {a compiled device's unknowns (#) and a saved parameter (@) are no nodes} -body {
+    set names {time v(a) v(@n.x1.nsg13_lv_nmos[vdss]) v(n.x1.nsg13_lv_nmos#bs) v(x1.b) i(v1)}
+    set types {time voltage voltage voltage voltage current}
+    set raw [vmax_write_raw [file join $work vmin_unknowns.raw] $names $types {
+        {0.0 0.1 2.0 -0.3 -0.05 5.0}
+        {1e-9 0.5 2.5 -0.4 -0.1 -7.0}
+        {2e-9 0.2 2.2 -0.2 0.3 1.0}
+    }]
+    lassign [vmax_run $raw] status out
+    list $status [close_to [vmax_figure $out vmax_v] 0.5] [close_to [vmax_figure $out vmin_v] -0.1]
+} -result {0 1 1}
+
+test vmin-fail-pins-alone {-pins without -within fails} -body {
+    lassign [vmax_run -pins pin [vmax_sim vmin_order_a]] status out
+    list $status [string match {*-pins*needs*-within*} $out] [string match {*vmin_v*} $out]
+} -result {1 1 0}
+
+test vmin-fail-unknown-pin {a pin that is not in the file fails} -body {
+    lassign [vmax_run -within x1 -pins {pin nopin} [vmax_sim vmin_order_a]] status out
+    list $status [string match {*no node nopin*} $out] [string match {*vmin_v*} $out]
+} -result {1 1 0}
+
+test vmin-fail-no-instance {an instance with no node fails} -body {
+    lassign [vmax_run -within x9 [vmax_sim vmin_order_a]] status out
+    list $status [string match {*no node of instance x9*} $out]
+} -result {1 1}
+
+test vmax-fail-unknown-option {an unknown option fails} -body {
+    lassign [vmax_run -inside x1 [vmax_sim vmin_order_a]] status out
+    list $status [string match {*unknown argument*} $out]
 } -result {1 1}
 
 cleanupTests

@@ -1,49 +1,8 @@
-* ankra_cell AC bench: bias, capacitances and L_C sizing at tt, 27 C.
+* ankra_cell AC bench: bias, capacitances and L_C sizing at tt, 27 C
 *
-* Run from build/blocks/ankra_cell_ac/ (make blocks). Both modes in one run:
-* high gain (hg, 3.5 mA per cell) and low power (lp, 2.1 mA per cell).
-*
-* Fixture (what a cell sees on the artificial lines): G driven from 25 ohm,
-* D loaded by 25 ohm (each 50 ohm line presents Z/2 to a cell), drain fed at
-* 1.05 V through a 1 mH bench choke, L_C from XA to XB as the project's
-* inductor model (Q = 10 at 10 GHz). The gate bias is a bench source set by a
-* DC sweep to the mode's current; VCAS is a bench source set to
-* VGS(CG) + Vdsat(CS) + 0.1 V (plus the few mV across L_C, so that the CS
-* sits at Vds = Vdsat + 0.1 V) by four fixed passes. Vdsat is the kit model's
-* own saturation voltage (PSP vdss). The bias is found with L_C = 0.45 nH
-* and kept through the L_C sweep (1 ohm per nH: under 5 mV of DC change).
-*
-* Four copies of the cell share the DC sources and are independent in AC:
-*   A  transfer H = v(D)/v(G) (the lines absorb C_in at G, so the 25 ohm
-*      source pole is not part of the cell's flatness); C_in at G incl. Miller
-*   B  C_i,cg: 1 A AC into XB, XA joined to XB by 1 H (DC short, open at RF)
-*   C  C_o,cs: 1 A AC into XA, same 1 H
-*   D  C_out at D: 1 A AC into D, L_C in place, G through 25 ohm
-* Capacitances are Im(Y)/omega at 5 GHz, the band centre (C_in at G and C_out
-* at D also at 1 GHz). Below about 2 GHz the CG gate's local RC (rppd into
-* the cap_rfcmim, corner near 216 MHz) still moves with the source and bends
-* Im(Y) at XB, so a 1 GHz reading of C_i,cg would be wrong.
-*
-* L_C: maximally flat value from the specification's condition
-* (Heydari, IEEE JSSC 2007, section III-A, eq. (3)):
-*   L_C = sqrt(2) * (C_i,cg + C_o,cs) / g_m,cg^2
-* then tuned: L_C swept 0 to 1.5 nH in 31 points (0 stands for 1 pH); for
-* each mode the flattest value (peaking <= 0.2 dB over 0.1 to 40 GHz, widest
-* -1 dB bandwidth); for the product the one value with peaking <= 0.2 dB in
-* both modes and the widest smaller bandwidth of the two.
-*
-* Results of this deck at tt, 27 C (schematic), also in the schematic's note:
-*                      high gain      low power
-*   C_i,cg (XB)        150 fF         161 fF
-*   C_o,cs (XA)        317 fF         274 fF    (G from 25 ohm: gm*Cgd*Rs part)
-*   g_m,cg             39.6 mS        27.8 mS
-*   L_C max-flat       0.42 nH        0.79 nH   (eq. (3))
-*   L_C tuned          0.40 nH        0.60 nH   (flattest in this fixture)
-*   product L_C        0.45 nH: peaking 0.19 dB (hg), none (lp); -1 dB at
-*                      17.1 GHz (hg), 13.4 GHz (lp); 0.46 dB down at 7 GHz (lp)
-* In low power the tuned value is below eq. (3)'s. Eq. (3) is a two-pole
-* condition; this fixture also holds the CG's gate network, its body effect
-* and the pole at D. Which of them moves it was not separated.
+* Both modes, 4.0 mA and 2.1 mA a cell. A 50 ohm line presents Z/2 to a
+* cell, so G is driven from 25 ohm and D works into 25 ohm. Other corners
+* run from a copy with the .lib lines, .temp and vdrain changed.
 
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
@@ -51,12 +10,12 @@
 .include ../../../build/ankra_cell.spice
 .include ../../../spice/ankra_ind.spice
 
-.param vgb=0.56 vcs=0.95 lcval=0.45n
+.param vgb=0.56 vcs=0.95 lcval=0.45n vdrain=1.05
 
 * shared bench DC sources
 vbias vgb 0 dc {vgb}
 vcas vcas 0 dc {vcs}
-vdd vdd 0 dc 1.05
+vdd vdd 0 dc {vdrain}
 
 * copy A: transfer and C_in at G
 vsrca srca vgb dc 0 ac 1
@@ -68,7 +27,7 @@ lfa fa da 1m
 rla da la 25
 cla la 0 1
 
-* copy B: C_i,cg and the CG's input conductance
+* copy B: C_i,cg and the CG's input conductance, XA tied to XB by 1 H
 rsb vgb gb 25
 xcellb gb db xab xbb vcas 0 ankra_cell
 lsepb xab xbb 1
@@ -78,7 +37,7 @@ lfb fb db 1m
 rlb db lb 25
 clb lb 0 1
 
-* copy C: C_o,cs
+* copy C: C_o,cs, XA tied to XB by 1 H
 rsc vgb gc 25
 xcellc gc dc xac xbc vcas 0 ankra_cell
 lsepc xac xbc 1
@@ -110,10 +69,12 @@ set num_threads=1
 set fail = 0
 
 * ---- bias and extraction, per mode ----
+* VCAS follows the bias rule VGS(CG) + Vdsat(CS) + 0.1 V (the PSP vdss) by
+* four fixed passes, found with L_C = 0.45 nH and kept through the sweep.
 foreach mode 1 0
   if $mode = 1
     set sfx = hg
-    let itgt = 3.5m
+    let itgt = 4.0m
   else
     set sfx = lp
     let itgt = 2.1m
@@ -195,6 +156,9 @@ foreach mode 1 0
   let cicg = imag(yxb)/w5
   let cocs = imag(yxa)/w5
   let gin_cg_ms = real(yxb)*1e3
+  * Capacitances are read at 5 GHz: below about 2 GHz RCAS into CCAS still
+  * lets the CG gates move and bends Im(Y) at XB.
+  * Maximally flat L_C: Heydari, IEEE JSSC 2007, section III-A, eq. (3)
   let lcmf = sqrt(2)*(cicg + cocs)/(gmcg^2)
   let lcmf_gin = sqrt(2)*(cicg + cocs)/(real(yxb)^2)
   let cicg_ff = cicg*1e15

@@ -1,12 +1,15 @@
 # scripts
 
 Measurement scripts of ANKRA. Each is plain Tcl (`tclsh`, no package
-beyond the core) and is run by signoff as a bench's `post` command from the
-project root, with `SIGNOFF_DIR` (the run's folder, where the deck's
-`wrdata` files land) and `SIGNOFF_TEMP` (the corner's temperature, Celsius)
-set. Each prints its figures as `name = number` lines on stdout, one a line,
-and nothing else. The benches and the names of the locked rows are in the
-ANKRA architecture, "Benches: the names that the locked rows use".
+beyond the core). sparam.tcl, nf.tcl, vmax.tcl and wake.tcl are run by
+signoff as a bench's `post` command from the project root, with
+`SIGNOFF_DIR` (the run's folder, where the deck's `wrdata` and raw files
+land) and `SIGNOFF_TEMP` (the corner's temperature, Celsius) set; netcaps.tcl
+serves the command bench nf_hg_drawn, and crossings.tcl is `make crossings`.
+Each prints its figures as `name = number` lines on stdout, one a line (vmax.tcl
+adds a line naming each extreme's node). The benches and the names of the
+locked rows are in the ANKRA architecture, "Benches: the names that the
+locked rows use".
 
 On any fault a script prints one line on stderr, `SCRIPT: WHERE: WHAT`
 (WHERE is the file, or the option at fault), prints no figure, and exits 1.
@@ -102,9 +105,108 @@ that -rs or -temp does not match the deck; the script says so.
 
 ## vmax.tcl
 
-The tran bench's highest-node figure, `vmax_v`, from the binary raw file
-`$SIGNOFF_DIR/tran.raw`. What it reads, prints and refuses is in the header
-of scripts/vmax.tcl; its cases are tests/vmax.test.
+    tclsh scripts/vmax.tcl ?-within INSTANCE? ?-pins {NODE ...}? ?FILE?
+
+Reads the binary raw file of a transient (FILE, default
+`$SIGNOFF_DIR/tran.raw`) and prints `vmax_v` and `vmin_v`, the highest and
+the least value of any node voltage at any time point, then one line each
+naming the node and the time (`vmax at node v(xdut.xlch.mid), 1.6e-09 s`).
+
+Every vector that ngspice types as a voltage counts, with two exceptions:
+
+- the unknowns inside a compiled (OSDI) device, named `DEVICE#...`. With the
+  kit's RF transistor model several of them are no node voltage: a lone
+  sg13_lv_nmos with rfmode=1, source and body at 0 V, reads #bs = -0.22 V
+  at rest, a hundred times one of its NQS states, and #di reads 0 V on a
+  drain at 0.3 V;
+- saved device parameters (`@n.x1.nsg13_lv_nmos[vdss]`).
+
+With `-within INSTANCE` only the nodes of that instance (`xdut.*`) and the
+top-level nodes listed in `-pins` count. The tran bench reads the IP and
+its DC pins (`-within xdut -pins {iref_ip en mode vdd_ip}`): the bench's
+own nodes are left out, because the generator's EMF itself swings to
+-0.2 V under the -10 dBm tone and the reference mirror's node starts at
+-0.85 V before VDD is up, and so are RFIN and RFOUT, which swing about 0 V
+behind the IP's DC blocks (RFOUT to -0.31 V at tt under the -10 dBm tone).
+
+Fails on: a missing or empty file, a header it cannot read, an ASCII or
+complex raw file, no voltage vector, a data part cut short or longer than
+the header says, a value that is not a finite number, `-pins` without
+`-within`, an instance with no node, a pin that is not in the file, and an
+unknown option. Cases: tests/vmax.test.
+
+## wake.tcl
+
+    tclsh scripts/wake.tcl ?-freq HZ? ?-cycles N? ?-settle S? ?-band DB? ?FILE?
+
+Prints `t_wake_ns`, the time from the last rising edge of EN to the
+moment the 5 GHz gain comes within `-band` (0.5 dB) of its final value for
+good. It reads `v(rfout)`, `v(emf)` (the source EMF), `v(env)` (the tone's
+envelope), `v(en)` and `v(vdd)` from the raw file (FILE, default
+`$SIGNOFF_DIR/tran.raw`).
+
+- The EN edge is the last upward crossing of v(en) through half of v(vdd),
+  interpolated between points; EN must still be high at the end.
+- The tone is steady where v(env) holds the level it has at the end of the
+  run. In each steady stretch, windows of `-cycles` (10) whole cycles of
+  `-freq` (5 GHz) start on the source's cycle grid at least `-settle` (1 ns)
+  after the stretch begins and slide by one cycle. The gain of a window is
+  20 log10 of the output's Fourier amplitude over half the EMF's, each
+  integrated by trapezoids over the points with both ends interpolated.
+- The final value is the last window's gain, which must lie in the last
+  stretch. Of the windows that end after the EN edge, the last one outside
+  the band and the next one are taken by their centres, and the crossing
+  of the band is interpolated linearly between them.
+
+The tran bench samples the wake-up with short bursts of tone (50 ns apart),
+so the figure is interpolated over up to 50 ns; with a continuous tone the
+windows are one cycle apart.
+
+Fails on the raw file faults of vmax.tcl, and on: a vector missing; no
+rising edge of EN, or EN low at the end; the tone off at the end; no window
+in the last steady stretch; a window with fewer than 8 time points a cycle
+(the solver stepped over the tone); bad options. Cases: tests/wake.test.
+
+## rawfile.tcl
+
+Not run on its own: vmax.tcl and wake.tcl source it to read the header of a
+binary raw file, its points one by one or chosen columns whole, and to
+fail with one line as the other scripts do.
+
+## netcaps.tcl
+
+    tclsh scripts/netcaps.tcl -cell NAME SCHEMATIC EXTRACTED OUT
+
+Writes OUT: every subcircuit of EXTRACTED but NAME, then NAME as SCHEMATIC
+has it with the capacitors of EXTRACTED's NAME added. A capacitor is taken
+when both its nets are nets of the schematic cell (its ports and every node
+its elements touch) or ground (`0`); one that touches a net found only in
+the layout is left out and counted. Nets compare without regard to case.
+When EXTRACTED's NAME is the schematic itself, nothing is added. Prints
+`caps_taken`, `caps_left`, `c_taken_ff` and `c_left_ff`.
+
+Fails on: a missing file, no subcircuit NAME or one without `.ends`, ports
+in another order than the schematic's, a capacitor line too short or with a
+value that is not a number. Cases: tests/netcaps.test. The command bench
+nf_hg_drawn (benches/nf_drawn.tcl) runs it.
+
+## crossings.tcl
+
+    tclsh scripts/crossings.tcl ?-table RUNS OUT?
+
+`make crossings`. It copies the block decks benches/blocks/ankra_bias_op.sp
+and ankra_cell_op.sp into build/crossings/decks/ without their own corner
+lines (the cell deck's drain supply becomes VDD less 0.15 V), runs
+`signoff sim benches/crossings.toml` once a crossing for the block decks,
+sp_hg, sp_lp and nf_hg, and once for tran at three crossings, two ngspice
+runs at a time, and writes build/crossings/table.md and table.csv: every
+figure of every run, with the rows that hold that figure, their limits and
+signoff's verdict at that crossing. A copy rule that no longer matches its
+deck stops the target, so a copy never runs at the deck's own corner. A
+failed run is listed in the table and makes the target exit 1.
+
+`-table RUNS OUT` makes the table again from runs already made. Cases:
+tests/crossings.test.
 
 ## wrdata.tcl
 
@@ -113,3 +215,36 @@ Not run on its own: sparam.tcl and nf.tcl source it for what they share
 wrdata table with its header, and linear interpolation in frequency with
 the band's edges). Its faults are the scripts' faults above, and the same
 tcltest cases cover it through them.
+
+## savelist.tcl
+
+    tclsh scripts/savelist.tcl NAMES.raw OUT.cmd ?-also VECTOR ...? -- ANALYSIS ...
+
+Run by the tran bench from inside ngspice (`shell`), after an operating
+point written as an ASCII raw file with every vector. Writes OUT.cmd, an
+`*ng_script` that saves every node voltage of that list (the compiled
+models' DEVICE#... unknowns and the branch currents left out), each -also
+vector, and then runs ANALYSIS; the bench `source`s it. A save list only
+holds in an analysis that the same script runs. Fails, writing nothing, on
+a missing, binary or garbled raw file, a count that disagrees with the list,
+no node voltage, or no analysis.
+
+## merge_fingers.tcl
+
+    tclsh scripts/merge_fingers.tcl EXTRACTED.spice SCHEMATIC.spice OUT.spice
+
+Run by `make layout` on each cell: Magic's extraction (`signoff extract`)
+has one transistor a finger; this joins each set of parallel fingers back
+into the schematic's instances with those nets and sizes (ng fingers each,
+drain and source areas and perimeters summed in the schematic's
+orientation), keeps every other line, and writes OUT.spice, which
+signoff/ankra.toml names as each cell's extracted netlist. Fails, writing
+nothing, when a schematic instance's fingers are not all in the layout, on a
+garbled number, or on a cell that the schematic lacks.
+
+## extblock.py, layout_png.py
+
+Run with `$PYTHON_EXE` (KLayout's module). extblock.py adds the EXTBlock
+(111/0) rectangle that Magic leaves off each rppd body to a GDS file, in
+place, after `make layout` writes it. layout_png.py draws a GDS file with
+the kit's layer colours into a PNG (`make layout-plots`).

@@ -41,8 +41,9 @@ their environment unless the case sets them.
 ## Inputs
 
 tests/cases/ holds what the project wrote itself: ngspice decks of ideal R,
-L and C (`*.sp`, each with its reason in its header comment) and
-hand-written data files (`*.dat`). The hand answers are in comments beside
+L, C and sources (`*.sp`, each with its reason in its header comment),
+hand-written data files (`*.dat`, `*.raw.txt`), netlists (`*.spice`) and
+run folders (crossings_*/). The hand answers are in comments beside
 each expected value in the `.test` files. The tolerances are far tighter
 than a factor of 2, a swapped port, a sign or the wrong end of a band would
 move a figure. Nothing is taken from elsewhere (tests/fixtures/ is not
@@ -125,10 +126,75 @@ on stderr that names the file (or option) and the fault.
 |---|---|
 | inductor-q | spice/ankra_ind.spice alone at 10 GHz for 0.5, 1.6 and 15 nH: Q = Im Z/Re Z = 10 +- 0.2 (ANKRA architecture, "Inductor model"), and Q, Im Z and Re Z against the hand values (Q = 9.99510) to 1e-4 |
 
-### vmax.test
+### vmax.test: vmax.tcl on ngspice runs (decks vmax_*.sp, vmin_*.sp) and damaged raw files
 
-The cases of scripts/vmax.tcl (the tran bench's highest-node figure) and
-their inputs tests/cases/vmax_*; what each checks is in the file.
+| case | checks |
+|---|---|
+| vmax-order-a, vmax-order-b | highest node first, then last in the list (inside a subcircuit); a 13 A branch current does not count |
+| vmin-order-a-every-node | every node: 1.5 V and -0.9 V on the bench node, at 1 and 2 ns |
+| vmin-order-a-within | `-within x1 -pins pin`: 1.2 V and -0.6 V on x1.alpha, the first node of x1 in the list |
+| vmin-order-b-within | `-within x1`: 1.1 V and -0.7 V on x1.zeta, the last in the list |
+| vmin-order-b-pin | a pin at -0.8 V counts once named in `-pins` |
+| vmin-device-unknowns | a device unknown (`#bs`, -0.4 V) and a saved parameter (`@...[vdss]`, 2.5 V) are no nodes |
+| vmax-missing, -empty, -header-only, -garbled, -ascii, -truncated, -nan, -no-input | damaged or missing input |
+| vmin-fail-pins-alone, -unknown-pin, -no-instance, vmax-fail-unknown-option | bad options |
+
+### wake.test: wake.tcl on ngspice runs of ideal sources (decks wake_*.sp)
+
+| case | checks |
+|---|---|
+| wake-rise | gain rising as 1 - 0.5 exp(-t/100 ns) after EN: 219.03 ns by hand, +-1 ns for the 25 ns burst spacing; an earlier EN fall would add 70 ns |
+| wake-fall | gain falling as 1 + 0.5 exp(-t/100 ns): 213.26 ns; a signed error would read the band at once |
+| wake-dip | in the band at once, out of it from 505 to 530 ns: 442.70 ns, the last exit counts |
+| wake-signoff-dir | no FILE: reads $SIGNOFF_DIR/tran.raw |
+| wake-fail-no-input, -missing, -no-envelope, -nan | missing input, a missing vector, a value that is not a number |
+| wake-fail-no-edge, -en-low, -tone-off, -short-last-burst, -aliased | no EN edge, EN low at the end, no tone at the end, no window at the end, two points a cycle |
+| wake-fail-cycles, -band, -option | bad options |
+
+The fault cases write their raw files in build/tests/ (a 5 GHz tone at
+5 ps a point, each with one fault).
+
+### netcaps.test: netcaps.tcl on hand-written netlists (netcaps_*.spice)
+
+| case | checks |
+|---|---|
+| netcaps-drawn | four capacitors taken (14.25 fF, a continuation line and upper-case nets among them), two left on layout-only nets (7 fF); the schematic's own capacitor kept once, the drawn devices not copied, the other cell copied |
+| netcaps-schematic-given | the schematic as the extracted cell adds nothing |
+| netcaps-fail-missing, -no-cell, -garbled, -ports, -no-ends, -arguments | missing or damaged input |
+
+### nf_drawn.test: the command bench nf_hg_drawn outside signoff
+
+| case | checks |
+|---|---|
+| nf-drawn-fail-outside-signoff | no SIGNOFF_DIR: refused |
+| nf-drawn-fail-no-netlist | a missing $SIGNOFF_NETLIST: refused |
+
+Its noise run needs the kit: signoff makes it at every corner.
+
+### crossings.test: the crossings table from hand-written runs (crossings_runs/, crossings_empty/)
+
+| case | checks |
+|---|---|
+| crossings-table | figures from a post log and from an ngspice log (meas and print lines, not other `=` lines), each with its rows, limit and signoff's verdict (one met, one missed) |
+| crossings-table-missing-run | a crossing that did not run is listed |
+| crossings-fail-no-figure, -no-runs | no figure at all, no runs folder |
+
+### savelist.test: savelist.tcl on hand-written raw files (savelist_*.raw.txt) and one ngspice run
+
+| case | checks |
+|---|---|
+| savelist-nodes | node voltages only: DEVICE#... unknowns and branch currents left out, -also vectors kept, the analysis last |
+| savelist-ten-a-line | eleven nodes give save lines of ten and one |
+| savelist-ngspice | inside ngspice (deck savelist_deck.sp) the transient keeps exactly the saved vectors |
+| savelist-fail-missing, -binary, -garbled, -count, -no-node, -no-analysis, -no-dashes | refused, one line on stderr, no script written |
+
+### merge.test: merge_fingers.tcl on hand-written netlists (merge_*.spice)
+
+| case | checks |
+|---|---|
+| merge-join | six fingers dealt to two ng=3 instances, two of them written source first (areas swapped back: drain 6 pF, source 9 pF), a switch, two dummy fingers as one device, a capacitor and a resistor kept, a second cell with a flipped finger |
+| merge-note | each cell says what wrote it |
+| merge-fail-short, -garbled, -no-cell, -missing | a finger short of the schematic, a garbled number, a cell the schematic lacks, a missing file: refused, nothing written |
 
 ## Listed misses
 
@@ -148,3 +214,4 @@ it is a deliberate test bug. None is ever applied to the product.
 | patch | the slip | must fail |
 |---|---|---|
 | rg_to_vss.patch | the gate-line termination R_G returned to VSS instead of the gate bias net: the cells lose their bias | spec:s21_hg, at every corner |
+| ankra_cell_gate_link.patch | in layout/ankra_cell.tcl the loop that links each CS unit's gate bars to the G bus starts at the second unit: MCS1's gates float | lvs of signoff/ankra_cell.toml |

@@ -5,124 +5,83 @@ build/blocks/NAME/ by `make blocks`, which prints every `name = number` line.
 
 ## ankra_bias
 
-The bias block, xschem/ankra_bias.sch (symbol xschem/ankra_bias.sym),
-netlisted by `make build/ankra_bias.spice` into build/ankra_bias.spice as
-`.subckt ankra_bias IREF EN MODE VG VCAS VDD VSS`, with no `m=`. Both decks
-include that netlist as `../../../build/ankra_bias.spice` and run from
-build/blocks/NAME/ under `make blocks`, at tt, 1.2 V, 27 C.
+The bias block, xschem/ankra_bias.sch, is netlisted into build/ankra_bias.spice as
+`.subckt ankra_bias IREF EN MODE VG VCAS VDD VSS`, with no `m=`. The three decks
+include build/ankra_cell.spice, build/ankra_bias.spice and spice/ankra_ind.spice.
+They run from build/blocks/NAME/ under `make blocks`, at tt, 1.2 V, 27 C. The corner
+lines (`.lib` mos/res/cap, `.temp`, `.param vdd`) are the first lines of each deck
+and are the only lines a corner run changes.
 
-Fixture, written out in each deck (architecture, "Benches"):
+Fixture, the same in all three decks:
 
-- IREF: an ideal 100 uA source pulls on a diode-connected sg13_lv_pmos
-  (w=10u l=1u ng=2) from VDD; an equal PMOS mirrors it into the IREF pin,
-  so a pin that sits too high starves it (design review, R1). At tt it
-  delivers 98.8 uA into the pin at 0.561 V.
-- EN and MODE: VDD-level sources through 1 kohm with 100 ps edges.
-- Loads: three copies of the cell's DC stack (10 CS and 10 CG units of
-  sg13_lv_nmos w=25u l=0.13u ng=5 rfmode=1), drains at VDD - 0.15 V
-  (1.05 V at 1.2 V), CG gates fed from VCAS through 500 ohm rppd into a
-  2 pF cap_rfcmim, CS gates from VG through 50 ohm; C_VG = 20 pF cap_cmim
-  on VG. Separate 0 V sources measure each cell, the block's VDD and IREF.
-- Currents come from a transient that starts at power-up and has
-  settled, never from .op. Each figure is a mean over a window; a `meas`
-  that fails leaves its figure unprinted (the `meas` lines themselves are
-  sent to /dev/null so that only the figures reach the log).
+- IREF: 100 uA into a sg13_lv_pmos diode w=40u l=4u ng=4 from VDD, mirrored by an
+  equal device into the pin.
+- EN and MODE: VDD-level sources through 1 kohm, 100 ps edges.
+- Loads: three ankra_cell instances, each with L_C (ankra_ind, 0.6 nH) from XA to XB
+  and its gate on VG through 50 ohm. Their drains share the choke's 13 ohm from VDD,
+  so the drain line drops with the cells' current. C_VG = 20 pF cap_cmim on VG.
+- Currents come from a transient from power-up, never from .op; each figure is a
+  mean over a window, and the meas lines are kept out of the log.
 
 ### ankra_bias_op.sp
 
-VDD ramps in 1 ns with EN and MODE high; high gain is read over
-1.9-2.0 us, MODE falls at 2.0 us, low power is read over 3.5-3.6 us.
-settle_hg_pct and settle_lp_pct give the change of the cell current from a
-window 400 ns earlier. Prints i_cell_hg_ma, i_cell_lp_ma (per cell, mean of
-the three), v_iref_v, v_iref_margin_v (VDD - V(IREF), in high gain where
-V(IREF) is highest), vg_hg_v, vg_lp_v, vcas_v, vcas_lp_v, cs_vds_hg_v,
-cg_vds_hg_v, cs_vds_lp_v, cs_vsat_hg_v and cs_vsat_lp_v (the CS's Vds minus
-the kit model's saturation voltage vdss), i_bias_ua and i_bias_lp_ua (the
-block's VDD current plus the IREF current), settle_hg_pct, settle_lp_pct.
+VDD ramps in 1 ns with EN and MODE high; high gain is read over 1.9-2.0 us, MODE
+falls at 2.0 us, low power is read over 3.5-3.6 us; settle_*_pct compares with a
+window 400 ns earlier. Prints i_cell_hg_ma, i_cell_lp_ma, v_iref_v,
+v_iref_margin_v (the lesser of both modes), vg_hg_v, vg_lp_v, vcas_v, vcas_lp_v,
+cs_vds_*_v, cg_vds_*_v, cs_vsat_*_v and cg_vsat_*_v (Vds minus the kit model's
+vdss, cell 1), rep_vsat_*_v (the replica CG's Vds minus its vdss), i_bias_ua and
+i_bias_lp_ua (block VDD current plus IREF), p_hg_mw and p_lp_mw (VDD times the
+block, IREF and the three cells), settle_hg_pct, settle_lp_pct.
 
 ### ankra_bias_tran.sp
 
-VDD ramps in 1 ns with EN and MODE high; MODE falls at 1.5 us and rises at
-2.7 us; EN falls at 3.9 us and rises at 5.4 us; the run ends at 6.9 us.
-Prints i_cell_up_ma (1.4-1.5 us), i_cell_lp_tran_ma, i_cell_hg_back_ma;
-tau_vg_ns (from the EN edge to VG at 1/e of its value before the edge);
-t_vcas_after_vg_ns (VCAS at half its value minus VG at half its value:
-positive when VCAS falls after VG, design review R7); i_off_ua (VDD plus
-IREF current, 5.2-5.4 us), i_cell_off_ua (largest cell), vg_off_mv,
-vcas_off_mv; i_cell_return_ma (6.8-6.9 us); vmax_v, the highest voltage on
-every bench net, every net of the block and the cell stacks' internal
-nets over the whole run.
+Power-up with EN and MODE high; MODE falls at 2.0 us and rises at 3.2 us; EN falls
+at 4.4 us (high gain) and rises at 5.9 us; MODE falls at 7.4 us; EN falls at 8.6 us
+(low power) and rises at 10.1 us; the run ends at 11.6 us. Prints i_cell_up_ma,
+t_up_ns (power-up to 99 % of the settled current), i_cell_lp_tran_ma,
+i_cell_hg_back_ma, tau_vg_ns (EN edge to VG at 1/e), t_vcas_after_vg_ns (VCAS at
+half value minus VG at half value), i_off_ua and i_off_lp_ua (block VDD plus IREF,
+EN low, each mode), i_cell_off_ua, i_cell_off_lp_ua, vg_off_mv, vcas_off_mv,
+i_cell_return_ma, t_on_ns (EN rise to 99 %), i_cell_return_lp_ma, vmax_v (every
+saved net, whole run), vmin_fall_v and vmin_rise_v (every saved net, 1.5 us after
+each EN edge), vmin_mode_v (every saved net, 1.2 us after each of the three MODE edges),
+off_rail_mv (largest distance of a block net from its nearer rail
+while EN is low, both modes) and xa_off_mv (cell 1's XA while off, between two
+off devices inside the cell).
 
 ### ankra_bias_loop.sp
 
-The reference replica closes a loop (IREF drives Mref_cs's gate through
-the EN gate; Mref_cg's drain is the IREF node). An AC current into IREF
-reads the loop's impedance from 10 kHz to 100 GHz in both modes, with the
-operating point from .op; peak_hg_db and peak_lp_db are the peak of |Z|
-over its 10 kHz value. At tt: 3.28 dB and 3.43 dB, near 15 MHz (Ciref's
-pole); before Ciref the same study gave about 12 dB near 2 GHz at ss cold.
-Run at tt only; the corner runs of this study (ss cold, ff hot) were made
-outside the committed benches.
+The operating point from .op, then an AC current of 1 A into IREF, into the
+replica diode node nrep and into the PMOS diode node pbias in turn, 10 kHz to
+100 GHz, both modes. Prints peak_NODE_MODE_db (peak of |Z| over its 10 kHz value),
+fpeak_NODE_MODE_mhz and re_min_NODE_MODE_ohm (least real part of Z; a negative
+value would mark a loop with too little phase margin). Z(nrep) rises about 9 to 10
+dB between 1 and 10 MHz, where Rls (the level shift) works against Rvg into C_VG
+before Cls bypasses it; its phase stays within 31 degrees and its real part
+positive, and above 100 MHz it falls to capacitive with no resonance.
 
-### Figures (schematic, tt, 1.2 V, 27 C)
+### Figures (schematic)
 
-| figure | value | run |
-|---|---|---|
-| i_cell_hg_ma | 3.513 | ankra_bias_op |
-| i_cell_lp_ma | 2.088 | ankra_bias_op |
-| v_iref_v, v_iref_margin_v | 0.561, 0.639 | ankra_bias_op |
-| vg_hg_v, vg_lp_v | 0.561, 0.520 | ankra_bias_op |
-| vcas_v, vcas_lp_v | 0.896, 0.851 | ankra_bias_op |
-| cs_vds_hg_v, cs_vsat_hg_v, cg_vds_hg_v | 0.327, 0.153, 0.723 | ankra_bias_op |
-| cs_vds_lp_v, cs_vsat_lp_v | 0.324, 0.167 | ankra_bias_op |
-| i_bias_ua, i_bias_lp_ua | 177.0, 168.2 | ankra_bias_op |
-| settle_hg_pct, settle_lp_pct | 0.0006, -0.0016 | ankra_bias_op |
-| i_cell_up_ma, i_cell_return_ma | 3.513, 3.513 | ankra_bias_tran |
-| tau_vg_ns | 109.8 | ankra_bias_tran |
-| t_vcas_after_vg_ns | 115.1 | ankra_bias_tran |
-| i_off_ua, i_cell_off_ua | 0.0013, 0.0021 | ankra_bias_tran |
-| vg_off_mv, vcas_off_mv | -0.03, 5.2 (still falling with 240 ns) | ankra_bias_tran |
-| vmax_v | 1.245 (mode_b, kicked by the MODE edge) | ankra_bias_tran |
-
-### Corners, run once outside `make blocks`
-
-A copy of each deck with its `.lib` corners, `.temp` and `vdd` changed;
-the drain line follows at VDD - 0.15 V. Schematic figures:
-
-| corner | i_cell_hg_ma | i_cell_lp_ma | v_iref_v | v_iref_margin_v | vcas_v | cs_vds_hg_v | cs_vsat_hg_v | cg_vds_hg_v | i_bias_ua |
-|---|---|---|---|---|---|---|---|---|---|
-| mos_ss, res_wcs, cap_wcs, 1.08 V, -20 C | 3.347 | 1.993 | 0.637 | 0.443 | 0.912 | 0.269 | 0.113 | 0.661 | 161 |
-| mos_ff, res_bcs, cap_bcs, 1.32 V, 85 C | 3.669 | 2.186 | 0.473 | 0.847 | 0.859 | 0.375 | 0.183 | 0.795 | 192 |
-| mos_ss, res_wcs, cap_wcs, 1.08 V, 85 C | 3.406 | 2.033 | 0.586 | 0.494 | 0.900 | 0.305 | 0.123 | 0.625 | 166 |
-| mos_ff, res_bcs, cap_bcs, 1.08 V, 85 C | 3.563 | 2.119 | 0.475 | 0.605 | 0.802 | 0.315 | 0.122 | 0.615 | 180 |
-| mos_ff, res_bcs, cap_bcs, 1.32 V, -20 C | 3.568 | 2.118 | 0.530 | 0.790 | 0.874 | 0.337 | 0.172 | 0.833 | 185 |
-| mos_ss, res_wcs, cap_wcs, 1.32 V, -20 C | 3.466 | 2.057 | 0.635 | 0.685 | 0.979 | 0.336 | 0.180 | 0.834 | 174 |
-| mos_sf, typical passives, 1.2 V, 27 C | 3.488 | 2.073 | 0.588 | 0.612 | 0.920 | 0.324 | 0.153 | 0.726 | 176 |
-| mos_fs, typical passives, 1.2 V, 27 C | 3.532 | 2.099 | 0.533 | 0.667 | 0.870 | 0.328 | 0.153 | 0.722 | 177 |
-| mos_tt, 1.08 V, 27 C | 3.448 | 2.052 | 0.562 | 0.518 | 0.863 | 0.293 | 0.118 | 0.637 | 170 |
-| mos_tt, 1.32 V, 27 C | 3.557 | 2.116 | 0.560 | 0.760 | 0.926 | 0.357 | 0.184 | 0.813 | 182 |
-
-ankra_bias_tran at the two end corners: ss, 1.08 V, -20 C: tau_vg_ns 132.3,
-t_vcas_after_vg_ns 136.4, i_off_ua 0.0001, i_cell_off_ua 0.0037, vmax_v
-1.164; ff, 1.32 V, 85 C: tau_vg_ns 91.0, t_vcas_after_vg_ns 95.5, i_off_ua
-0.079, i_cell_off_ua 0.143, vmax_v 1.347.
-
-Part of the spread of the cell current at 1.08 V is the bench reference's:
-its PMOS mirror gives 96.4 uA into the pin at ss, 1.08 V, -20 C.
-
-Settling, read from the ankra_bias_tran run at tt (cell current against its
-settled value): after the VDD ramp -10 % at 450 ns, -2.5 % at 600 ns,
--0.4 % at 800 ns, -0.07 % at 1.0 us; 450 ns after a MODE edge about 1 %,
-700 ns after it 0.1 %. VG follows Rvg * C_VG, about 100 ns, which design
-review R7 asks to be at least 70 ns, so a bench that reads idle current
-needs about 1 us after power-up and 0.7 us after a MODE edge.
-
-Not covered by these decks: mismatch (no fixed-seed run of the block); the
-stability of the diode loop is not a bench figure (an AC study of Z(IREF),
-run outside the benches at tt, ss at 1.08 V and -20 C, ff at 1.32 V and
-85 C, in both modes, showed a roll-off with no resonant peak once Ciref was
-in place; in an earlier draft without Ciref, Z(IREF) peaked about 12 dB
-over its low-frequency value near 2 GHz at ss, cold).
+| figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| i_cell_hg_ma | 3.995 | 3.865 | 3.866 | 4.065 | 4.103 |
+| i_cell_lp_ma | 2.096 | 2.028 | 2.018 | 2.132 | 2.166 |
+| v_iref_v, v_iref_margin_v | 0.503, 0.697 | 0.572, 0.509 | 0.606, 0.474 | 0.455, 0.865 | 0.470, 0.850 |
+| vcas_v, vcas_lp_v | 1.011, 0.925 | 0.975, 0.938 | 1.000, 0.970 | 0.966, 0.877 | 0.922, 0.831 |
+| cs_vsat_hg_v, cg_vsat_hg_v | 0.237, 0.458 | 0.171, 0.391 | 0.173, 0.439 | 0.236, 0.594 | 0.222, 0.555 |
+| cs_vsat_lp_v, cg_vsat_lp_v | 0.236, 0.579 | 0.216, 0.464 | 0.219, 0.516 | 0.230, 0.723 | 0.220, 0.675 |
+| rep_vsat_hg_v, rep_vsat_lp_v | 0.128, 0.132 | 0.212, 0.164 | 0.311, 0.270 | 0.107, 0.120 | 0.014, 0.014 |
+| i_bias_ua, i_bias_lp_ua | 1051, 672 | 1019, 653 | 1023, 656 | 1067, 682 | 1064, 680 |
+| p_hg_mw, p_lp_mw | 15.64, 8.35 | 13.62, 7.28 | 13.63, 7.25 | 17.51, 9.34 | 17.65, 9.47 |
+| t_up_ns, t_on_ns | 688, 699 | 875, 884 | 929, 936 | 555, 567 | 529, 539 |
+| tau_vg_ns, t_vcas_after_vg_ns | 115, 66 | 145, 75 | 139, 76 | 92, 55 | 97, 53 |
+| i_off_ua, i_cell_off_ua | 0.130, 0.001 | 0.263, 0.002 | 0.003, 0.001 | 0.076, 0.001 | 1.558, 0.146 |
+| vmax_v | 1.237 | 1.128 | 1.144 | 1.356 | 1.346 |
+| vmin_fall_v, vmin_rise_v | -0.074, -0.033 | -0.044, -0.039 | -0.130, -0.045 | -0.090, -0.034 | -0.024, -0.022 |
+| vmin_mode_v | -0.025 | -0.008 | -0.028 | -0.037 | -0.026 |
+| off_rail_mv | 6.8 | 20.1 | 25.7 | 2.4 | 54.9 |
+| peak_nrep_hg_db, re_min_nrep_hg_ohm | 9.9, 0.27 | 9.7, 0.20 | 9.8, 0.18 | 9.9, 0.30 | 9.1, 0.29 |
 
 ## ankra_cell
 
@@ -141,8 +100,8 @@ with status 1.
 ### ankra_cell_ac.sp (tt, 27 C, drain at 1.05 V)
 
 G driven from 25 ohm, D loaded by 25 ohm (each 50 ohm line presents Z/2 to
-a cell), drain fed through a 1 mH bench choke; both modes (hg 3.5 mA, lp
-2.1 mA). Prints, per mode (suffix _hg or _lp): id, vgs (CS), vgs_cg,
+a cell), drain fed through a 1 mH bench choke (at `vdrain`, 1.05 V); both
+modes (hg 4.0 mA, lp 2.1 mA). Prints, per mode (suffix _hg or _lp): id, vgs (CS), vgs_cg,
 vdsat_cs, vdsat_cg, v_xa, v_xb, vcas, v_d, gm_cs, gds_cs, gm_cg, gmb_cg;
 c_i_cg (into XB) and c_o_cs (at XA), Im(Y)/omega at 5 GHz; g_in_cg
 (Re Y at XB); lc_maxflat (L_C = sqrt(2)(C_i,cg + C_o,cs)/g_m,cg^2, Heydari,
@@ -162,34 +121,37 @@ move with their source). Last, the cell's passives alone at their drawn
 sizes: r_rcas_ohm, c_ccas_pf, z_ccas_3g1_ohm, z_ccas_20g_ohm,
 srf_ccas_ghz. About 2 minutes on one thread.
 
-### ankra_cell_op.sp (ss, -20 C, drain line at 0.93 V: not tt)
+### ankra_cell_op.sp (ss, wcs passives, drain line at 0.93 V: not tt)
 
-The headroom check of the architecture's budget ("headroom, ss_cold
-1.08 V"): 3.5 mA, D held at 0.93 V, L_C = 0.45 nH. Prints id, vgs, vth and
-vdsat of CS and CG, vgs_cg, vcas, v_xa, v_xb, vds_cs, vds_cg, and three
-margins, each >= 0 when met: margin_cs (Vds - Vdsat - 0.1 V), margin_cg
-(Vds - Vdsat - 0.3 V), margin_vcas (0.9 V - VCAS). Suffix _ss_cold.
+Slow silicon with the drain at 1.08 V less the choke drop. At -20 C, the
+headroom at 4.0 mA: margin_cs (Vds - Vdsat - 0.1 V), margin_cg (Vds - Vdsat
+- 0.3 V) and margin_vcas (0.9 V - VCAS), each >= 0 when met, with id, vgs,
+vth and vdsat of CS and CG, vgs_cg, vcas, vds_cs, vds_cg. At 85 C, the gm of
+CS and CG in both modes; a CS gm under 40 mS in high gain fails the run.
+Suffixes name the step (cold_hg, hot_hg, hot_lp).
 
-### Figures (schematic)
+### Figures (schematic; tt from ankra_cell_ac, ss_hot from a copy of it at ss, wcs, 85 C, D at 0.93 V)
 
-| figure | high gain | low power | run |
-|---|---|---|---|
-| id (mA) | 3.500 | 2.100 | ankra_cell_ac |
-| vgs (CS), vgs_cg (V) | 0.564, 0.562 | 0.526, 0.517 | ankra_cell_ac |
-| gm_cs, gm_cg (mS) | 41.6, 39.6 | 29.3, 27.8 | ankra_cell_ac |
-| v_xa, v_xb, vcas (V) | 0.276, 0.278, 0.839 | 0.260, 0.260, 0.778 | ankra_cell_ac |
-| c_i_cg, c_o_cs (fF) | 150, 317 | 161, 274 | ankra_cell_ac |
-| lc_maxflat (nH) | 0.42 | 0.79 | ankra_cell_ac |
-| lc_tuned per mode (nH) | 0.40 | 0.60 | ankra_cell_ac |
-| lc_tuned_nh, the product value | 0.45 | 0.45 | ankra_cell_ac |
-| at 0.45 nH: peak, dev7 (dB) | 0.19, 0.07 | 0.00, 0.46 | ankra_cell_ac |
-| c_in_g, c_out_d at 5 GHz (fF) | 448, 187 | 417, 179 | ankra_cell_ac |
-| cg_gate_follow 3.1 / 20 GHz (%) | 15 / 8 | 13 / 7 | ankra_cell_ac |
-| r_rcas_ohm, c_ccas_pf, srf_ccas_ghz | 494, 1.49, 28.9 | | ankra_cell_ac |
-| ss, -20 C, 0.93 V: vcas, vds_cs, vds_cg (V) | 0.905, 0.259, 0.669 | | ankra_cell_op |
-| margin_cs, margin_cg, margin_vcas (V) | 0.000, +0.221, -0.005 | | ankra_cell_op |
+| figure (high gain / low power) | tt | ss_hot |
+|---|---|---|
+| current (mA) | 4.00 / 2.10 | 4.00 / 2.10 |
+| gm CS (mS) | 45.5 / 29.3 | 42.7 / 27.7 |
+| gm CG (mS) | 43.5 / 27.8 | 41.5 / 26.7 |
+| C_in at G, 5 GHz (fF) | 451 / 414 | 424 / 390 |
+| C_out at D (fF) | 189 / 179 | 193 / 184 |
+| C_i,cg, C_o,cs (fF) | 146, 331 / 161, 274 | 152, 319 / 165, 267 |
+| L_C max-flat (nH) | 0.36 / 0.79 | 0.39 / 0.86 |
+| L_C tuned, per mode (nH) | 0.40 / 0.60 | 0.40 / 0.65 |
+| VCAS wanted (V) | 0.858 / 0.778 | 0.899 / 0.817 |
 
-margin_vcas is 5 mV short of the 0.9 V wanted: VCAS at ss, -20 C is 0.905 V
-with the ten-instance CG. A run outside the decks with 12 CG instances
-gave 0.891 V (14: 0.880 V) at the cost of about 35 fF (70 fF) more at XB
-and at D.
+ankra_cell_op at ss, -20 C, 4.0 mA: VCAS 0.923 V (23 mV over the 0.9 V
+guide), margin_cs 0 V, margin_cg +0.21 V. The bias block sets VCAS from its
+own leg, 1.000 V there (ankra_bias_op), so the CS sits higher than this
+guide.
+
+The same ac deck on the extracted cell (build/extracted/ankra_cell.spice
+from `signoff extract signoff/ankra_cell.toml`), tt: C_in at G 492 / 449 fF,
+C_out at D 208 / 208 fF, C_i,cg 199 / 218 fF, C_o,cs 365 / 324 fF; one L_C
+for both modes 0.30 nH as extracted and 0.35 nH with the 3.2 ohm of lost
+gate resistance restored at G. The amplifier's own tuning of L_C is in
+spice/ankra.spice.
