@@ -1,21 +1,3 @@
-# ANKRA: a 3.1 to 7 GHz distributed low-noise amplifier on IHP SG13G2.
-#
-#   make            netlists, then the main job at tt: sp_hg sp_lp nf_hg tran
-#   make netlists   the xschem leaf cells into build/ (never committed)
-#   make blocks     each leaf cell's own design benches (benches/blocks/README.md
-#                   says which corner each runs at)
-#   make choke      the choke's winding capacitance swept over every corner,
-#                   S-parameter benches (a design record: doc/choke.md)
-#   make plots      doc/plots/*.png from sp_hg, sp_lp, nf_hg at tt (gnuplot)
-#   make layout     build/gds/*.gds from the Magic scripts in layout/, and
-#                   build/merged/*.spice, the extracted netlists simulated
-#   make layout-plots  doc/plots/*_layout.png from those GDS files (KLayout)
-#   make crossings  the crossings of the specification's ranges (outside CI)
-#   make test       what CI runs: the tcltest cases, then signoff on every
-#                   configuration in signoff/
-#
-# Tools: ngspice, xschem, tclsh (tcltest), signoff, and the kit under PDK_ROOT.
-
 SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
 PDK        := ihp-sg13g2
@@ -35,11 +17,11 @@ MERGED     := $(CELLS:%=build/merged/%.spice)
 MAGICRC    := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists layout layout-plots blocks tt choke plots test tools clean
+.PHONY: all netlists layout layout-plots blocks tt choke plots test tools clean model-params twotone
 all: tt
 
 tools:
-	@for t in ngspice xschem tclsh signoff magic netgen; do \
+	@for t in ngspice xschem tclsh signoff magic netgen iverilog vvp; do \
 	  command -v $$t >/dev/null || { echo "ankra: $$t is not installed (see README, Tools)" >&2; exit 1; }; done
 	@test -d $(KIT)/libs.tech/ngspice || { echo "ankra: no $(PDK) kit under PDK_ROOT=$(PDK_ROOT)" >&2; exit 1; }
 	@echo 'package require tcltest 2' | tclsh || { echo "ankra: tclsh has no tcltest" >&2; exit 1; }
@@ -136,6 +118,42 @@ plots: $(NETLISTS) $(LAYOUTS) $(MERGED)
 	gnuplot -e "hg='build/signoff/ankra.sim.sp_hg/spec/sp_hg/tt/sp.dat'; \
 	  lp='build/signoff/ankra.sim.sp_lp/spec/sp_lp/tt/sp.dat'; \
 	  nf='build/signoff/ankra.sim.nf_hg/spec/nf_hg/tt/nf.dat'; out='doc/plots'" scripts/plots.gp
+
+# CHARACTERISATION
+# Outside CI: sp_hg, sp_lp, nf_hg, nf_lp, power and the model on the
+# extracted core at 27 points of process, supply and temperature
+# (benches/characterise.toml), two runs at a time. Writes
+# doc/characterisation.md and its curves in doc/plots/.
+.PHONY: characterise touchstone
+characterise: $(NETLISTS) $(LAYOUTS) $(MERGED)
+	@command -v gnuplot >/dev/null || { echo "ankra: gnuplot is not installed (Debian: gnuplot-nox)" >&2; exit 1; }
+	tclsh scripts/characterise.tcl
+
+# Touchstone files of both modes at tt and at ss_hot, the least-gain corner,
+# from sp_hg and sp_lp on the extracted core (build/touchstone/, not committed).
+touchstone: $(NETLISTS) $(LAYOUTS) $(MERGED)
+	@rm -rf build/touchstone && mkdir -p build/touchstone/runs
+	@for c in tt ss_hot; do for m in hg lp; do \
+	  signoff sim signoff/ankra.toml sp_$$m --corner $$c --samples 0 -j 1 \
+	    --out build/touchstone/runs/$${m}_$$c > build/touchstone/runs/$${m}_$$c.log 2>&1; \
+	  tclsh scripts/touchstone.tcl build/touchstone/runs/$${m}_$$c/spec/sp_$$m/$$c/sp.dat \
+	    build/touchstone/ankra_$${m}_$$c.s2p \
+	    || { echo "ankra: sp_$$m at $$c left no sp.dat, see build/touchstone/runs/$${m}_$$c.log" >&2; exit 1; }; \
+	done; done
+	@ls build/touchstone/*.s2p
+
+# MODEL
+# The model's parameter files, one a corner, as the model bench fits them
+# (build/model/ankra_model_CORNER.txt), and the transistor two-tone run that
+# cross-checks its IIP3 at tt.
+model-params: $(NETLISTS) $(LAYOUTS) $(MERGED)
+	@mkdir -p build/model
+	@for c in $(CORNERS); do \
+	  signoff sim signoff/ankra.toml model --corner $$c --samples 0 --out build/model/run_$$c -j 1 | grep " $$c:" || exit 1; \
+	  cp build/model/run_$$c/spec/model/$$c/ankra_model.txt build/model/ankra_model_$$c.txt || exit 1; done
+
+twotone: $(NETLISTS) $(LAYOUTS) $(MERGED)
+	signoff sim benches/twotone.toml twotone --corner tt --samples 0 --out build/model/twotone -j 1
 
 # CROSSINGS
 # Outside CI: each block's op bench, sp_hg, sp_lp and nf_hg at the crossings

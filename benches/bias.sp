@@ -1,4 +1,4 @@
-* ANKRA cell currents after power-up, high gain (bench bias)
+* ANKRA cell currents after power-up, high gain
 
 .param mode=1
 .include benches/fixture.inc
@@ -10,7 +10,7 @@ ren en_src en 1k noisy=0
 vmode mode_src 0 pwl(0 0 1n {vdd})
 rmode mode_src mode 1k noisy=0
 
-* THE IP, QUIET 50 OHM PORTS
+* THE IP, NOISELESS 50 OHM PORTS
 rsrc rfin 0 50 noisy=0
 xdut rfin rfout iref en mode vdd 0 ankra
 rload rfout 0 50 noisy=0
@@ -22,9 +22,8 @@ cload rfout 0 100f
 set num_threads=1
 tran 1n 1.2u 0 1n
 
-* READING
-* VG settles through about 110 ns of R into C_VG; the last 50 ns of 1.2 us
-* sit well past it. The cell current runs against L_C's series branch.
+* CELL CURRENTS
+* The cell current flows against L_C's series branch, hence the sign.
 meas tran i_c1 avg i(l.xdut.xlc1.lser) from=1.15u to=1.2u
 meas tran i_c2 avg i(l.xdut.xlc2.lser) from=1.15u to=1.2u
 meas tran i_c3 avg i(l.xdut.xlc3.lser) from=1.15u to=1.2u

@@ -1,21 +1,17 @@
-* ANKRA noise figure, high-gain mode, from .noise (bench nf_hg)
-*
-* IEEE noise figure with the source at T0 = 290 K (architecture, "Benches"):
-* .noise refers the output noise at RFOUT to the source EMF (inoise); the
-* 50 ohm source resistor is noisy at the simulation temperature, and
-* scripts/nf.tcl removes its 4kTR and puts the 4kT0R of the IEEE source in
-* its place. The 50 ohm load and the fixture resistors are noiseless
-* (design review R6): only the source and the IP make noise. RFOUT also
-* carries C_L = 100 fF, the next stage.
-.param mode=1
+* Noise figure bench body
 .include benches/fixture.inc
-vsup vdd 0 {vdd}
 
+* SUPPLY AND PINS
+vsup vdd 0 {vdd}
 ven en_src 0 {vdd}
 ren en_src en 1k noisy=0
 vmode mode_src 0 {mode*vdd}
 rmode mode_src mode 1k noisy=0
 
+* SOURCE, LOAD AND THE IP
+* The load and fixture resistors are noiseless, so that only the source and
+* the IP make noise. scripts/nf.tcl swaps the source's 4kTR at the
+* simulation temperature for the IEEE source's at 290 K.
 vsrc emf 0 dc 0 ac 1
 rsrc emf rfin 50
 xdut rfin rfout iref en mode vdd 0 ankra
@@ -31,4 +27,3 @@ set wr_vecnames
 option numdgt=12
 wrdata nf.dat inoise_spectrum onoise_spectrum
 .endc
-.end

@@ -19,7 +19,7 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_TEMP} {
 set root [pwd]
 set dir $env(SIGNOFF_DIR)
 set schematic [file join $root build ankra_cell.spice]
-foreach path [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $schematic benches/nf.sp spice/ankra.spice] {
+foreach path [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $schematic benches/nf_hg.sp benches/nf.sp spice/ankra.spice] {
     if {![file exists $path]} { fail "no $path" }
 }
 
@@ -56,18 +56,24 @@ puts -nonewline $fd [join $out \n]
 close $fd
 
 # DECK
-# benches/nf.sp as it stands
-set lines [split [slurp benches/nf.sp] \n]
+# benches/nf_hg.sp as it stands, with the body it includes written in place
 set deck [list "* ANKRA noise figure, schematic cell with the drawn wiring (bench nf_hg_drawn)" \
               ".include $env(SIGNOFF_HEADER)" ".include $cells"]
-set found 0
-foreach line [lrange $lines 1 end] {
-    if {[regexp -nocase {^xdut\s.*\sankra\s*$} $line]} {
-        incr found
+set bodies 0
+foreach line [lrange [split [slurp benches/nf_hg.sp] \n] 1 end] {
+    if {[regexp -nocase {^\.include\s+benches/nf\.sp\s*$} $line]} {
+        incr bodies
+        lappend deck {*}[split [string trimright [slurp benches/nf.sp] \n] \n]
+        continue
     }
     lappend deck $line
 }
-if {$found != 1} { fail "benches/nf.sp has $found instance lines of ankra (xdut ... ankra), not one" }
+if {$bodies != 1} { fail "benches/nf_hg.sp includes benches/nf.sp $bodies times, not once" }
+set found 0
+foreach line $deck {
+    if {[regexp -nocase {^xdut\s.*\sankra\s*$} $line]} { incr found }
+}
+if {$found != 1} { fail "benches/nf_hg.sp with benches/nf.sp has $found instance lines of ankra (xdut ... ankra), not one" }
 set fd [open [file join $dir nf_drawn.sp] w]
 puts $fd [join $deck \n]
 close $fd

@@ -1,4 +1,4 @@
-* ANKRA S-parameters, high-gain mode (MODE=1): bench sp_hg
+* ANKRA S-parameters, high-gain mode
 .param mode=1
 .include benches/sp.sp
 .end

@@ -1,4 +1,4 @@
-* ANKRA S-parameters, low-power mode (MODE=0): bench sp_lp
+* ANKRA S-parameters, low-power mode
 .param mode=0
 .include benches/sp.sp
 .end

@@ -1,54 +1,57 @@
-* ANKRA transient: power-up, both modes, stress tones, EN off and back, wake-up (bench tran)
+* ANKRA transient: power-up, both modes, stress tones, EN off and back, wake-up
 
 .param mode=1
 .include benches/fixture.inc
 
 * TIMELINE
-* Settling times cover the bias block's EN and MODE time constant (VG
-* through its series R into C_VG, about 110 ns at tt) several times over.
-.param tup=1600n
-.param tmode=900n
-.param toff=700n
-.param t1={tup}
-.param t2={t1+20n}
-.param t2t={t2+tmode}
-.param t3={t2t+20n}
-.param t4={t3+tmode}
-.param t5={t4+toff}
-.param fr=5e9
-.param e30=0.02
-.param e10=0.2
-.param tr=100p
+* Each wait covers the bias block's settling (VG through its series R into
+* C_VG, about 110 ns at tt) several times over.
+.param t_power_up=1600n
+.param t_mode=900n
+.param t_off=700n
+.param t_high_gain={t_power_up}
+.param t_mode_fall={t_high_gain+20n}
+.param t_low_power={t_mode_fall+t_mode}
+.param t_mode_rise={t_low_power+20n}
+.param t_enable_fall={t_mode_rise+t_mode}
+.param t_enable_rise={t_enable_fall+t_off}
+.param f_tone=5e9
+.param t_edge=100p
+
+* EMF amplitudes: -30 dBm is 20 mV, -10 dBm 200 mV into 50 ohm
+.param emf_small=0.02
+.param emf_stress=0.2
 
 * WAKE-UP BURSTS
-* A 5 GHz tone running through the whole wake-up would cost about a second of
-* run time a nanosecond, so the gain is sampled by bursts instead: the first
-* one spans the EN edge, the last one, tup after the edge, sets the final
-* value. Each flat top holds 1 ns of settling and ten cycles, plus one spare
-* (the last burst reads within 0.001 dB of its value after 2 ns).
-.param tlead=3n
-.param tburst=50n
-.param tflat=3.2n
-.param tlast={t5-tlead+tup}
-.param tend={tlast+tr+tflat}
-.csparam t1={t1} t2t={t2t} t5={t5} tlast={tlast} tend={tend} fr={fr} e30={e30} tr={tr}
+* A 5 GHz tone through the whole wake-up would cost about a second of run
+* time a nanosecond, so bursts sample the gain instead. The first spans the
+* EN edge and the last, t_power_up after it, sets the final value. Each flat
+* top holds 1 ns of settling and ten cycles, plus one spare.
+.param t_lead=3n
+.param t_burst=50n
+.param t_flat=3.2n
+.param t_last_burst={t_enable_rise-t_lead+t_power_up}
+.param t_stop={t_last_burst+t_edge+t_flat}
+.csparam t_high_gain={t_high_gain} t_low_power={t_low_power} t_enable_rise={t_enable_rise}
+.csparam t_last_burst={t_last_burst} t_stop={t_stop} f_tone={f_tone} emf_small={emf_small} t_edge={t_edge}
 
 * SUPPLY AND PINS
 .param vdd_ramp=1n
 vsup vdd 0 pwl(0 0 {vdd_ramp} {vdd})
-ven en_src 0 pwl(0 0 {vdd_ramp} {vdd} {t4+2n} {vdd} {t4+2n+tr} 0 {t5} 0 {t5+tr} {vdd})
+ven en_src 0 pwl(0 0 {vdd_ramp} {vdd} {t_enable_fall+2n} {vdd} {t_enable_fall+2n+t_edge} 0 {t_enable_rise} 0 {t_enable_rise+t_edge} {vdd})
 ren en_src en 1k noisy=0
-vmode mode_src 0 pwl(0 0 {vdd_ramp} {vdd} {t2} {vdd} {t2+tr} 0 {t3} 0 {t3+tr} {vdd})
+vmode mode_src 0 pwl(0 0 {vdd_ramp} {vdd} {t_mode_fall} {vdd} {t_mode_fall+t_edge} 0 {t_mode_rise} 0 {t_mode_rise+t_edge} {vdd})
 rmode mode_src mode 1k noisy=0
 
 * RF SOURCE
-* EMF envelope in volts: -30 dBm is 20 mV, -10 dBm 200 mV into 50 ohm
 venv env wake pwl(0 0
-+ {t1} 0 {t1+tr} {e30} {t1+4n} {e30} {t1+4n+tr} {e10} {t1+8n} {e10} {t1+8n+tr} 0
-+ {t2t} 0 {t2t+tr} {e30} {t2t+4n} {e30} {t2t+4n+tr} {e10} {t2t+8n} {e10} {t2t+8n+tr} 0
-+ {t4} 0 {t4+tr} {e10} {t4+40n} {e10} {t4+40n+tr} 0)
-vwake wake 0 pulse(0 {e30} {t5-tlead} {tr} {tr} {tflat} {tburst})
-bsrc emf 0 v = v(env)*sin(2*pi*fr*time)
++ {t_high_gain} 0 {t_high_gain+t_edge} {emf_small} {t_high_gain+4n} {emf_small}
++ {t_high_gain+4n+t_edge} {emf_stress} {t_high_gain+8n} {emf_stress} {t_high_gain+8n+t_edge} 0
++ {t_low_power} 0 {t_low_power+t_edge} {emf_small} {t_low_power+4n} {emf_small}
++ {t_low_power+4n+t_edge} {emf_stress} {t_low_power+8n} {emf_stress} {t_low_power+8n+t_edge} 0
++ {t_enable_fall} 0 {t_enable_fall+t_edge} {emf_stress} {t_enable_fall+40n} {emf_stress} {t_enable_fall+40n+t_edge} 0)
+vwake wake 0 pulse(0 {emf_small} {t_enable_rise-t_lead} {t_edge} {t_edge} {t_flat} {t_burst})
+bsrc emf 0 v = v(env)*sin(2*pi*f_tone*time)
 rsrc emf rfin 50 noisy=0
 
 * THE IP AND ITS LOAD
@@ -59,12 +62,11 @@ rload rfout 0 50 noisy=0
 cload rfout 0 100f
 
 * HEADROOM SENSE
-* One cell unit per CS and CG array, on its own nodes, copies the voltages
-* of the cell's terminals, so the kit model's vdss can be saved without
-* loading the IP or probing a cell device (an extracted cell renumbers
-* them). The CG gate is read at vcas1..3, ahead of the cell's RC, which
-* carries no DC. Under mismatch each sense unit has its own draw, a little
-* apart from the cell's units.
+* A CS and a CG unit per cell copy the cell's terminal voltages on their own
+* nodes, so the kit model's vdss can be saved without loading the IP or
+* naming an extracted device. The CG gate is read at vcas1..3, ahead of the
+* cell's RC, which carries no DC. Under mismatch each unit draws its own
+* sample, a little apart from the cell's.
 ecs1d cs1d 0 xdut.xa1 0 1
 ecs1g cs1g 0 xdut.g1 0 1
 xscs1 cs1d cs1g 0 0 sg13_lv_nmos w=25u l=0.13u ng=5 rfmode=1
@@ -90,125 +92,125 @@ xscg3 cg3d cg3g cg3s 0 sg13_lv_nmos w=25u l=0.13u ng=5 rfmode=1
 .control
 set num_threads=1
 
-* SAVED
-* Every node voltage (vmax_v and vmin_v read them all), the ammeters, the
-* cell currents in L_C and the sense units' vdss. The node names come from
-* an operating point at time zero; the models' internal unknowns stay out.
+* SAVE LIST
+* Every node voltage, since vmax_v and vmin_v read them all, plus the
+* ammeters, the L_C currents and the sense units' vdss. The names come from
+* an operating point at time zero, without the models' internal unknowns.
 op
 set filetype=ascii
 write names.raw
 set filetype=binary
-shell tclsh $ROOT/scripts/savelist.tcl names.raw tran.cmd -also vam_vdd#branch -also vam_iref#branch -also l.xdut.xlc1.lser#branch -also l.xdut.xlc2.lser#branch -also l.xdut.xlc3.lser#branch -also '@n.xscs1.nsg13_lv_nmos[vdss]' -also '@n.xscs2.nsg13_lv_nmos[vdss]' -also '@n.xscs3.nsg13_lv_nmos[vdss]' -also '@n.xscg1.nsg13_lv_nmos[vdss]' -also '@n.xscg2.nsg13_lv_nmos[vdss]' -also '@n.xscg3.nsg13_lv_nmos[vdss]' -- tran 1n $&tend 0 0.93n
+shell tclsh $ROOT/scripts/savelist.tcl names.raw tran.cmd -also vam_vdd#branch -also vam_iref#branch -also l.xdut.xlc1.lser#branch -also l.xdut.xlc2.lser#branch -also l.xdut.xlc3.lser#branch -also '@n.xscs1.nsg13_lv_nmos[vdss]' -also '@n.xscs2.nsg13_lv_nmos[vdss]' -also '@n.xscs3.nsg13_lv_nmos[vdss]' -also '@n.xscg1.nsg13_lv_nmos[vdss]' -also '@n.xscg2.nsg13_lv_nmos[vdss]' -also '@n.xscg3.nsg13_lv_nmos[vdss]' -- tran 1n $&t_stop 0 0.93n
 
-* Steps are capped at 0.93 ns, not a whole number of 5 GHz cycles. With a
-* 1 ns cap the steps locked onto whole cycles, the solver saw a standing
-* tone and some bursts got a few points each.
+* Steps are capped at 0.93 ns, not a whole number of 5 GHz cycles: with a
+* 1 ns cap the steps locked onto whole cycles and some bursts got only a few
+* points each.
 source tran.cmd
 write tran.raw
-let fc = v(rfout)*cos(2*pi*fr*time)
-let fs = v(rfout)*sin(2*pi*fr*time)
+let out_cos = v(rfout)*cos(2*pi*f_tone*time)
+let out_sin = v(rfout)*sin(2*pi*f_tone*time)
 
 * IDLE, HIGH GAIN
-let w0 = t1 - 50e-9
-meas tran i_vdd_hg avg i(vam_vdd) from=$&w0 to=$&t1
-meas tran i_iref_hg avg i(vam_iref) from=$&w0 to=$&t1
-meas tran i_c1_hg avg i(l.xdut.xlc1.lser) from=$&w0 to=$&t1
-meas tran i_c2_hg avg i(l.xdut.xlc2.lser) from=$&w0 to=$&t1
-meas tran i_c3_hg avg i(l.xdut.xlc3.lser) from=$&w0 to=$&t1
-meas tran v_iref_hg avg v(iref) from=$&w0 to=$&t1
-meas tran vdd_hg avg v(vdd) from=$&w0 to=$&t1
+let window_start = t_high_gain - 50e-9
+meas tran i_vdd_hg avg i(vam_vdd) from=$&window_start to=$&t_high_gain
+meas tran i_iref_hg avg i(vam_iref) from=$&window_start to=$&t_high_gain
+meas tran i_c1_hg avg i(l.xdut.xlc1.lser) from=$&window_start to=$&t_high_gain
+meas tran i_c2_hg avg i(l.xdut.xlc2.lser) from=$&window_start to=$&t_high_gain
+meas tran i_c3_hg avg i(l.xdut.xlc3.lser) from=$&window_start to=$&t_high_gain
+meas tran v_iref_hg avg v(iref) from=$&window_start to=$&t_high_gain
+meas tran vdd_hg avg v(vdd) from=$&window_start to=$&t_high_gain
 let p_hg_mw = 1e3*vdd_hg*(i_vdd_hg + i_iref_hg)
-* The cell current runs from XB to XA, against L_C's series branch
+* The cell current flows from XB to XA, against L_C's series branch
 let i_cell1_ma = -1e3*i_c1_hg
 let i_cell2_ma = -1e3*i_c2_hg
 let i_cell3_ma = -1e3*i_c3_hg
 let v_iref_margin_v = vdd_hg - v_iref_hg
 
 * TONE, HIGH GAIN
-let ta = t1 + 2e-9
-let tb = ta + 10/fr
-meas tran hg_c integ fc from=$&ta to=$&tb
-meas tran hg_s integ fs from=$&ta to=$&tb
-let gain_hg_db = 20*log10(2*sqrt(hg_c^2 + hg_s^2)/(tb-ta)/(e30/2))
-let inside = (time ge ta) & (time le tb)
-if mean(inside)*length(inside) < 80
+let window_start = t_high_gain + 2e-9
+let window_stop = window_start + 10/f_tone
+meas tran hg_cos integ out_cos from=$&window_start to=$&window_stop
+meas tran hg_sin integ out_sin from=$&window_start to=$&window_stop
+let gain_hg_db = 20*log10(2*sqrt(hg_cos^2 + hg_sin^2)/(window_stop-window_start)/(emf_small/2))
+let in_window = (time ge window_start) & (time le window_stop)
+if mean(in_window)*length(in_window) < 80
   echo "tran: fewer than 8 time points a cycle in the high-gain window"
   quit 1
 end
 
 * HEADROOM, HIGH GAIN
-let tc = t1 + 8e-9
-meas tran cs1 min v(xdut.xa1) from=$&t1 to=$&tc
-meas tran cs2 min v(xdut.xa2) from=$&t1 to=$&tc
-meas tran cs3 min v(xdut.xa3) from=$&t1 to=$&tc
-let vcg1 = v(xdut.d1) - v(xdut.xb1)
-let vcg2 = v(xdut.d2) - v(xdut.xb2)
-let vcg3 = v(xdut.d3) - v(xdut.xb3)
-meas tran cg1 min vcg1 from=$&t1 to=$&tc
-meas tran cg2 min vcg2 from=$&t1 to=$&tc
-meas tran cg3 min vcg3 from=$&t1 to=$&tc
-let cs_vds_min_v = min(cs1, min(cs2, cs3))
-let cg_vds_min_v = min(cg1, min(cg2, cg3))
+let tones_stop = t_high_gain + 8e-9
+meas tran vds_cs1_min min v(xdut.xa1) from=$&t_high_gain to=$&tones_stop
+meas tran vds_cs2_min min v(xdut.xa2) from=$&t_high_gain to=$&tones_stop
+meas tran vds_cs3_min min v(xdut.xa3) from=$&t_high_gain to=$&tones_stop
+let vds_cg1 = v(xdut.d1) - v(xdut.xb1)
+let vds_cg2 = v(xdut.d2) - v(xdut.xb2)
+let vds_cg3 = v(xdut.d3) - v(xdut.xb3)
+meas tran vds_cg1_min min vds_cg1 from=$&t_high_gain to=$&tones_stop
+meas tran vds_cg2_min min vds_cg2 from=$&t_high_gain to=$&tones_stop
+meas tran vds_cg3_min min vds_cg3 from=$&t_high_gain to=$&tones_stop
+let cs_vds_min_v = min(vds_cs1_min, min(vds_cs2_min, vds_cs3_min))
+let cg_vds_min_v = min(vds_cg1_min, min(vds_cg2_min, vds_cg3_min))
 
-* MARGIN OVER VDSS, BOTH STRESS WINDOWS
-let mcs1 = v(xdut.xa1) - @n.xscs1.nsg13_lv_nmos[vdss]
-let mcs2 = v(xdut.xa2) - @n.xscs2.nsg13_lv_nmos[vdss]
-let mcs3 = v(xdut.xa3) - @n.xscs3.nsg13_lv_nmos[vdss]
-let mcg1 = vcg1 - @n.xscg1.nsg13_lv_nmos[vdss]
-let mcg2 = vcg2 - @n.xscg2.nsg13_lv_nmos[vdss]
-let mcg3 = vcg3 - @n.xscg3.nsg13_lv_nmos[vdss]
-let sa = t1 + 4e-9
-let sb = t1 + 8e-9 + tr
-meas tran hcs1 min mcs1 from=$&sa to=$&sb
-meas tran hcs2 min mcs2 from=$&sa to=$&sb
-meas tran hcs3 min mcs3 from=$&sa to=$&sb
-meas tran hcg1 min mcg1 from=$&sa to=$&sb
-meas tran hcg2 min mcg2 from=$&sa to=$&sb
-meas tran hcg3 min mcg3 from=$&sa to=$&sb
-let sa = t2t + 4e-9
-let sb = t2t + 8e-9 + tr
-meas tran lcs1 min mcs1 from=$&sa to=$&sb
-meas tran lcs2 min mcs2 from=$&sa to=$&sb
-meas tran lcs3 min mcs3 from=$&sa to=$&sb
-meas tran lcg1 min mcg1 from=$&sa to=$&sb
-meas tran lcg2 min mcg2 from=$&sa to=$&sb
-meas tran lcg3 min mcg3 from=$&sa to=$&sb
-let cs_vdss_margin_v = min(min(hcs1, min(hcs2, hcs3)), min(lcs1, min(lcs2, lcs3)))
-let cg_vdss_margin_v = min(min(hcg1, min(hcg2, hcg3)), min(lcg1, min(lcg2, lcg3)))
+* MARGIN OVER VDSS, BOTH STRESS TONES
+let margin_cs1 = v(xdut.xa1) - @n.xscs1.nsg13_lv_nmos[vdss]
+let margin_cs2 = v(xdut.xa2) - @n.xscs2.nsg13_lv_nmos[vdss]
+let margin_cs3 = v(xdut.xa3) - @n.xscs3.nsg13_lv_nmos[vdss]
+let margin_cg1 = vds_cg1 - @n.xscg1.nsg13_lv_nmos[vdss]
+let margin_cg2 = vds_cg2 - @n.xscg2.nsg13_lv_nmos[vdss]
+let margin_cg3 = vds_cg3 - @n.xscg3.nsg13_lv_nmos[vdss]
+let stress_start = t_high_gain + 4e-9
+let stress_stop = t_high_gain + 8e-9 + t_edge
+meas tran hg_margin_cs1 min margin_cs1 from=$&stress_start to=$&stress_stop
+meas tran hg_margin_cs2 min margin_cs2 from=$&stress_start to=$&stress_stop
+meas tran hg_margin_cs3 min margin_cs3 from=$&stress_start to=$&stress_stop
+meas tran hg_margin_cg1 min margin_cg1 from=$&stress_start to=$&stress_stop
+meas tran hg_margin_cg2 min margin_cg2 from=$&stress_start to=$&stress_stop
+meas tran hg_margin_cg3 min margin_cg3 from=$&stress_start to=$&stress_stop
+let stress_start = t_low_power + 4e-9
+let stress_stop = t_low_power + 8e-9 + t_edge
+meas tran lp_margin_cs1 min margin_cs1 from=$&stress_start to=$&stress_stop
+meas tran lp_margin_cs2 min margin_cs2 from=$&stress_start to=$&stress_stop
+meas tran lp_margin_cs3 min margin_cs3 from=$&stress_start to=$&stress_stop
+meas tran lp_margin_cg1 min margin_cg1 from=$&stress_start to=$&stress_stop
+meas tran lp_margin_cg2 min margin_cg2 from=$&stress_start to=$&stress_stop
+meas tran lp_margin_cg3 min margin_cg3 from=$&stress_start to=$&stress_stop
+let cs_vdss_margin_v = min(min(hg_margin_cs1, min(hg_margin_cs2, hg_margin_cs3)), min(lp_margin_cs1, min(lp_margin_cs2, lp_margin_cs3)))
+let cg_vdss_margin_v = min(min(hg_margin_cg1, min(hg_margin_cg2, hg_margin_cg3)), min(lp_margin_cg1, min(lp_margin_cg2, lp_margin_cg3)))
 
 * LOW POWER
-let w0 = t2t - 50e-9
-meas tran i_vdd_lp avg i(vam_vdd) from=$&w0 to=$&t2t
-meas tran i_iref_lp avg i(vam_iref) from=$&w0 to=$&t2t
-meas tran i_c1_lp avg i(l.xdut.xlc1.lser) from=$&w0 to=$&t2t
-meas tran vdd_lp avg v(vdd) from=$&w0 to=$&t2t
+let window_start = t_low_power - 50e-9
+meas tran i_vdd_lp avg i(vam_vdd) from=$&window_start to=$&t_low_power
+meas tran i_iref_lp avg i(vam_iref) from=$&window_start to=$&t_low_power
+meas tran i_c1_lp avg i(l.xdut.xlc1.lser) from=$&window_start to=$&t_low_power
+meas tran vdd_lp avg v(vdd) from=$&window_start to=$&t_low_power
 let p_lp_mw = 1e3*vdd_lp*(i_vdd_lp + i_iref_lp)
 let i_cell1_lp_ma = -1e3*i_c1_lp
-let ta = t2t + 2e-9
-let tb = ta + 10/fr
-meas tran lp_c integ fc from=$&ta to=$&tb
-meas tran lp_s integ fs from=$&ta to=$&tb
-let gain_lp_db = 20*log10(2*sqrt(lp_c^2 + lp_s^2)/(tb-ta)/(e30/2))
-let inside = (time ge ta) & (time le tb)
-if mean(inside)*length(inside) < 80
+let window_start = t_low_power + 2e-9
+let window_stop = window_start + 10/f_tone
+meas tran lp_cos integ out_cos from=$&window_start to=$&window_stop
+meas tran lp_sin integ out_sin from=$&window_start to=$&window_stop
+let gain_lp_db = 20*log10(2*sqrt(lp_cos^2 + lp_sin^2)/(window_stop-window_start)/(emf_small/2))
+let in_window = (time ge window_start) & (time le window_stop)
+if mean(in_window)*length(in_window) < 80
   echo "tran: fewer than 8 time points a cycle in the low-power window"
   quit 1
 end
 
 * OFF
-let w0 = t5 - 50e-9
-meas tran i_vdd_off avg i(vam_vdd) from=$&w0 to=$&t5
-meas tran i_iref_off avg i(vam_iref) from=$&w0 to=$&t5
+let window_start = t_enable_rise - 50e-9
+meas tran i_vdd_off avg i(vam_vdd) from=$&window_start to=$&t_enable_rise
+meas tran i_iref_off avg i(vam_iref) from=$&window_start to=$&t_enable_rise
 let i_off_ua = 1e6*(i_vdd_off + i_iref_off)
 
-* BACK ON: THE LAST BURST
-let ta = tlast + tr + 1e-9
-let tb = ta + 10/fr
-meas tran re_c integ fc from=$&ta to=$&tb
-meas tran re_s integ fs from=$&ta to=$&tb
-let gain_re_db = 20*log10(2*sqrt(re_c^2 + re_s^2)/(tb-ta)/(e30/2))
-let inside = (time ge ta) & (time le tb)
-if mean(inside)*length(inside) < 80
+* BACK ON, LAST BURST
+let window_start = t_last_burst + t_edge + 1e-9
+let window_stop = window_start + 10/f_tone
+meas tran back_cos integ out_cos from=$&window_start to=$&window_stop
+meas tran back_sin integ out_sin from=$&window_start to=$&window_stop
+let gain_re_db = 20*log10(2*sqrt(back_cos^2 + back_sin^2)/(window_stop-window_start)/(emf_small/2))
+let in_window = (time ge window_start) & (time le window_stop)
+if mean(in_window)*length(in_window) < 80
   echo "tran: fewer than 8 time points a cycle in the window after EN"
   quit 1
 end

@@ -91,7 +91,13 @@ are from the CI run recorded in the README unless a run is named.
      - medium
      - The model reads R_S and R_P per section, the cell's conductances and
        builds H(f) from image-impedance sections.
-     - Not run: the model is not built yet (signoff/pending, model).
+     - Rows model_s21_hg and model_s21_lp, bench model at every corner
+       (CI): at most @@ERR_WORST@@ at 5 GHz, @@BAND_WORST@@ over the band.
+       tests/model.test: three lossy sections against their hand-worked
+       S21 (-0.86890 - j0.17947), and the same test fails with a section's
+       C doubled or the inductor loss left out. Without the cell's reverse
+       transfer the model read 0.21 dB high at 5 GHz (doc/failures.md,
+       item 43).
    * - R11
      - One small replica sets all three cells' current: sigma 5.2 %, S21
        sigma 0.3 dB, 9 of 60 samples under 7 dB at ss_hot.
@@ -136,7 +142,11 @@ are from the CI run recorded in the README unless a run is named.
        mismatch samples under 7 dB at the bound.
      - medium
      - Bound derived again on the extracted core, mismatch at 3 sigma.
-     - ``make choke`` (doc/choke.md).
+     - ``make choke`` (doc/choke.md), extracted core with mismatch at
+       3 sigma at ss_hot: every binding and project row holds up to
+       340 fF, the largest value swept (least margin 0.17 dB, low-power
+       mismatch row at 280 fF); the flatness stretch rows hold up to
+       160 fF. The datasheet states 160 fF.
    * - R16
      - vcas_int dips to -0.28 V at tt when EN rises.
      - medium
@@ -197,3 +207,20 @@ are from the CI run recorded in the README unless a run is named.
      - The choke carries a 40 fF winding estimate; the datasheet states
        the largest winding C at which the rows hold.
      - ``make choke`` (doc/choke.md).
+   * - Model build, case 1
+     - A unilateral cell (Y11, Y21 and Y22 only) puts the model 0.21 dB
+       high at 5 GHz and 0.51 dB over the band in high gain (tt).
+     - medium
+     - The cell's reverse transfer (g_fb, c_fb) in the model and a nodal
+       solve of both lines (doc/failures.md, item 43).
+     - Rows model_s21_hg and model_s21_lp (see R10).
+   * - Model build, case 2
+     - A real cubic fitted to every tone within 1 dB gives IIP3 5.7 and
+       16.2 dBm, where a transistor two-tone run gives 3.85 and 4.76 dBm
+       (tt).
+     - medium
+     - A complex cubic (AM-AM and AM-PM) fitted to the tones up to the
+       first one 0.2 dB off the small-signal gain (doc/failures.md,
+       item 46).
+     - iip3_hg (CI, stretch): @@IIP3_TT@@ dBm at tt; ``make twotone``:
+       3.85 and 4.76 dBm.

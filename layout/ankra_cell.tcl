@@ -42,10 +42,10 @@ proc place {name x y generator args} {
     select clear
 }
 
-# Extraction splits each unit into five single-finger devices, each with the
-# kit's whole rfmode RGO of 40 ohm, so the CS gate keeps 1.42 of its 4.62 ohm
-# a cell (ngspice rg: 46.2 ohm an ng=5 unit, 70.8 ohm a finger). The 3.20 ohm
-# lost belongs in series at G.
+# UNITS
+# Extraction gives one device a finger, each with the kit's whole rfmode gate
+# resistance, so the fingers must be joined back into these units before any
+# simulation (scripts/merge_fingers.tcl).
 for {set k 0} {$k < $units} {incr k} {
     set x [expr {$x0 + $k * $pitch}]
     foreach {name y} [list MCS[expr {$k + 1}] $ycs MCG[expr {$k + 1}] $ycg] {

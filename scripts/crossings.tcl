@@ -42,9 +42,9 @@ if {[llength $argv] == 3 && [lindex $argv 0] eq "-table"} {
 }
 
 # DECK COPIES
-# The block decks set their own corner. Each copy loses those lines, and
-# the cell deck's drain supply follows VDD less the choke drop; every rule
-# must match, or the deck changed and the copy would run at its own corner.
+# Each copy loses the deck's own corner lines, and the cell deck's drain
+# supply follows VDD less the choke drop. A rule that matches nothing stops
+# the run, because the copy would then run at the deck's own corner.
 proc copy_deck {from to rules} {
     set lines [split [slurp $from] \n]
     foreach {pattern replacement least} $rules {
@@ -234,7 +234,7 @@ if {!$table_only} {
             dict set netlists $kind 1
         }
     }
-    switch -- [lsort [dict keys $netlists]] {
+    switch -- [join [lsort [dict keys $netlists]]] {
         {Configured netlists} { set what "the amplifier's benches on the netlists signoff/ankra.toml configures (the extracted core), the block benches on the schematic cells" }
         Schematic { set what "the amplifier's benches on the schematic cells, as are the block benches" }
         default { fail $runs "the runs do not say which netlists they simulated: [dict keys $netlists]" }

@@ -1,8 +1,4 @@
 #!/usr/bin/env python3
-# Magic writes rppd without the EXTBlock layer that the kit's decks need to
-# see a resistor. Each poly resistor body (SalBlock over PolyRes) gets one
-# EXTBlock rectangle in the top cell: the SalBlock's width, and along the
-# body the contact heads (GatPoly touching the SalBlock) plus 0.18 um.
 import sys
 
 import klayout.db as db
@@ -45,6 +41,9 @@ def main(argv):
     margin = int(round(HEAD_MARGIN_UM / layout.dbu))
 
     # BODIES AND HEADS
+    # Magic writes rppd without EXTBlock, so the kit's decks see no resistor.
+    # One rectangle a body: the SalBlock's width, and along the body the
+    # contact heads plus 0.18 um.
     blocks = []
     for body in salblock.interacting(polyres).each():
         box = body.bbox()

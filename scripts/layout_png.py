@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-# Picture of a drawn cell for the documentation, with the kit's layer colours.
 import sys
 
 import klayout.db as db

@@ -1,22 +1,3 @@
-# Extracted netlist with each transistor's fingers joined back into its
-# schematic instances.
-#
-#   tclsh scripts/merge_fingers.tcl EXTRACTED.spice SCHEMATIC.spice OUT.spice
-#
-# Magic extracts one device a finger. The kit gives each device instance its
-# whole gate resistance and, under three fingers, an extra charge term, so a
-# netlist of single fingers has about a third of the drawn RF gate
-# resistance, more gate charge than drawn, and five times the unknowns of the
-# schematic (each RF device carries some forty internal ones), which puts a
-# transient of the amplifier past 20 minutes. Fingers in parallel (same
-# model, length, finger width, gate, body and drain/source pair) are
-# dealt out to the schematic instances with those nets and sizes, ng fingers
-# to each; their drain and source areas and perimeters are summed, turned to
-# the schematic's orientation, and shared in proportion to ng. Every other
-# line (wiring capacitors, resistors, capacitors) is kept as extracted.
-# Parallel fingers that no schematic device has (the dummies, every terminal
-# on one rail) become one device each, ng the count of fingers. The count of
-# fingers must equal the schematic's, net for net, or the script fails.
 set prog merge_fingers
 
 proc fail {where msg} {
@@ -29,11 +10,10 @@ proc slurp {path} {
     if {[catch {open $path r} fh]} { fail $path "cannot be read: $fh" }
     set text [read $fh]
     close $fh
-    # join continuation lines
-    return [regsub -all {\n\+} $text " "]
+        return [regsub -all {\n\+} $text " "]
 }
 
-# SI number: 5u, 0.95p, 1e-6, 0.26793n
+# SI number: 5u, 0.95p, 1e-6
 proc si {text where} {
     if {![regexp -nocase {^([-+]?[0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)(meg|[fpnumk])?$} $text -> mant suffix]} {
         fail $where "not a number: $text"
@@ -44,7 +24,7 @@ proc si {text where} {
 
 proc is_mos {model} { regexp {^sg13_(lv|hv)_(nmos|pmos)$} $model }
 
-# A MOS line as a dict: name d g s b model and its parameters
+# MOS line as a dict
 proc mos {line where} {
     set words [regexp -inline -all {\S+} $line]
     if {[llength $words] < 6} { fail $where "a short device line: $line" }
@@ -62,7 +42,7 @@ proc mos {line where} {
     return [dict create name $name d $d g $g s $s b $b model $model params $params]
 }
 
-# Parallel key: the drain/source pair unordered
+# parallel key, drain and source unordered
 proc key {dev width} {
     set p [dict get $dev params]
     set l [si [dict get $p l] [dict get $dev name]]
@@ -72,7 +52,7 @@ proc key {dev width} {
 }
 
 # SUBCIRCUITS
-# name -> {header lines}; MOS lines are parsed
+# name -> {header lines}
 proc subckts {text path} {
     set result {}
     set current ""
@@ -152,6 +132,9 @@ dict for {cell lines} $extracted {
     }
 
     # DEAL THE FINGERS OUT
+    # The kit gives every instance its whole gate resistance, so the fingers
+    # go back into the drawn instances, ng each, with their areas summed in
+    # the schematic's orientation and shared by ng.
     set merged {}
     dict for {k devs} $wanted {
         set total 0
@@ -191,6 +174,7 @@ dict for {cell lines} $extracted {
     }
 
     # SPARE FINGERS
+    # dummies: one device of all their fingers
     dict for {k devs} $spare {
         set first [lindex $devs 0]
         set sums [dict create ad 0.0 as 0.0 pd 0.0 ps 0.0]

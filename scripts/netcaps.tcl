@@ -24,7 +24,7 @@ if {$cell eq "" || [llength $files] != 3} { fail "arguments" $usage }
 lassign $files schematic extracted out
 
 # SPICE LINES
-# The file's lines with continuations joined; comments and blank lines go
+# continuations joined, comments and blank lines dropped
 proc cards {path} {
     if {![file exists $path]} { fail $path "no such file" }
     if {[catch {open $path r} fd]} { fail $path "cannot be read: $fd" }
@@ -44,8 +44,7 @@ proc cards {path} {
     return $lines
 }
 
-# Splits LINES into {before body after}: the lines ahead of `.subckt CELL`,
-# the subcircuit from that line to its `.ends`, and the lines after it
+# {before body after} around `.subckt CELL` ... `.ends`
 proc subckt {lines cell path} {
     set start -1
     for {set k 0} {$k < [llength $lines]} {incr k} {
@@ -63,7 +62,7 @@ proc subckt {lines cell path} {
     fail $path "subcircuit $cell has no .ends"
 }
 
-# A SPICE number with an optional scale suffix, in farads
+# SPICE number with scale suffix, in farads
 proc farads {text where} {
     set scale {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
     if {![regexp -nocase {^(?:c=)?([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[tgkmunpfa])?f?$} $text -> number suffix]} {
@@ -75,7 +74,7 @@ proc farads {text where} {
     return $value
 }
 
-# Nets of a subcircuit body: its ports and every node its elements touch
+# ports and every node the elements touch
 proc nets {body} {
     set nets [lrange [regexp -all -inline {\S+} [string tolower [lindex $body 0]]] 2 end]
     foreach line [lrange $body 1 end-1] {
@@ -106,10 +105,9 @@ if {$ports_schematic ne $ports_drawn} {
 }
 
 # MAP
-# A wiring capacitor is taken when both its nets are the schematic's (or
-# ground); one that touches a net found only in the layout is left and
-# counted.
-# The schematic itself, as an undrawn cell is given, adds nothing.
+# A wiring capacitor is taken when both its nets are the schematic's or
+# ground. One that touches a net found only in the layout is left out and
+# counted. An undrawn cell is given as its schematic and adds nothing.
 proc plain {body} {
     lmap line $body { join [regexp -all -inline {\S+} [string tolower $line]] }
 }
@@ -139,8 +137,6 @@ foreach line $drawn_lines {
 }
 
 # WRITE
-# Every line of the extracted file but its own cell, then the schematic cell
-# with the capacitors taken.
 if {[catch {open $out w} fd]} { fail $out "cannot be written: $fd" }
 foreach line $before { puts $fd $line }
 foreach line $after { puts $fd $line }

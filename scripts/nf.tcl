@@ -1,32 +1,4 @@
 #!/usr/bin/env tclsh
-# nf.tcl: the noise figure of an ngspice .noise run.
-#
-#   tclsh scripts/nf.tcl ?-band {LO HI}? ?-at F? ?-rs OHM? ?-temp CELSIUS? ?FILE?
-#
-# FILE is what the bench deck writes after `noise v(out) vsrc dec ...` (vsrc
-# in series with the source resistor), `setplot noise1`, wr_singlescale,
-# wr_vecnames and `wrdata nf.dat inoise_spectrum onoise_spectrum`: one header
-# line
-#   frequency inoise_spectrum onoise_spectrum
-# then rows  f inoise onoise  (V/sqrt(Hz); inoise referred to the source
-# EMF), f rising. FILE defaults to $SIGNOFF_DIR/nf.dat and -temp (the
-# simulation temperature) to $SIGNOFF_TEMP; with neither, it fails: there is
-# no silent default. -rs is the source resistance, 50 ohm unless given.
-#
-# Noise figure, IEEE, source at T0 = 290 K (architecture, "Benches: the
-# names that the locked rows use"):
-#   F = 1 + (inoise^2 - 4 k T Rs) / (4 k T0 Rs),  T the simulation
-#   temperature in kelvin, k = 1.380649e-23 J/K.
-# Prints nf_max_db and nf_min_db over -band (every grid point inside it plus
-# both edges) and nf_5g_db at -at. Between grid points inoise^2 (so F) is
-# interpolated linearly in frequency; the grid must cover the band.
-#
-# On any fault (missing, empty or garbled file, a negative noise density, a
-# grid that does not cover the band, an F below 1, which no passive source at
-# T can give and which means -rs or -temp does not match the deck, a bad or
-# missing option) it prints one line on stderr naming the file and the
-# fault, prints no figure, and exits 1. See scripts/README.md.
-
 set prog nf.tcl
 set usage "usage: tclsh scripts/nf.tcl ?-band {LO HI}? ?-at F? ?-rs OHM? ?-temp CELSIUS? ?FILE?"
 
@@ -35,7 +7,7 @@ set T0 290.0
 
 source [file join [file dirname [info script]] wrdata.tcl]
 
-# --- options --------------------------------------------------------------
+# OPTIONS
 lassign [parse_args $argv {band at rs temp} $usage] given file
 set band [parse_band -band [expr {[dict exists $given band] ? [dict get $given band] : {3.1e9 7e9}}]]
 set at   [number [expr {[dict exists $given at] ? [dict get $given at] : 5e9}] -at]
@@ -52,7 +24,8 @@ set T [expr {$temp + 273.15}]
 if {$T <= 0} { fail -temp "$temp C is below absolute zero" }
 set file [input_file $file nf.dat]
 
-# --- read the table: f, inoise, onoise; keep inoise^2 (V^2/Hz at the EMF) --
+# TABLE
+# inoise^2 in V^2/Hz at the source EMF
 load_table $file {frequency inoise_spectrum onoise_spectrum}
 set in2 {}
 foreach row $rows lineno $linenos {
@@ -64,7 +37,7 @@ foreach row $rows lineno $linenos {
 }
 set rows $in2
 
-# Noise figure in dB from inoise^2 at frequency f.
+# IEEE noise figure in dB, source at T0
 proc nfdb {f v2} {
     set k $::k_boltzmann
     set F [expr {1 + ($v2 - 4*$k*$::T*$::rs) / (4*$k*$::T0*$::rs)}]
@@ -76,7 +49,7 @@ proc nfdb {f v2} {
     expr {10 * log10($F)}
 }
 
-# --- figures --------------------------------------------------------------
+# FIGURES
 lassign $band blo bhi
 set pts [bandpoints $file "band (-band)" $blo $bhi]
 set nfmax -Inf; set nfmin Inf

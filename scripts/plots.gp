@@ -1,15 +1,6 @@
-# plots.gp: the main curves of ANKRA at tt, from the benches' own files.
-#
-#   gnuplot -e "hg='SP_HG.dat'; lp='SP_LP.dat'; nf='NF.dat'; out='DIR'" scripts/plots.gp
-#
-# hg and lp are sp.dat of sp_hg and sp_lp (wrdata: f, re and im of S11 S21
-# S12 S22), nf is nf.dat of nf_hg (f, inoise, onoise). Writes
-# DIR/sparams_tt.png and DIR/nf_tt.png. Run by `make plots`, which makes the
-# files with signoff sim at tt; the PNGs in doc/plots/ are its output.
-
 k = 1.380649e-23
 T0 = 290.0
-T = 300.15          # the benches' temperature at tt, 27 C
+T = 300.15          # tt, 27 C
 rs = 50.0
 db(re, im) = 10*log10(re**2 + im**2)
 nfdb(vin) = 10*log10(1 + (vin**2 - 4*k*T*rs)/(4*k*T0*rs))
@@ -19,6 +10,7 @@ set grid
 set key bottom right
 set xlabel "frequency (GHz)"
 
+# gnuplot -e "hg='SP_HG.dat'; lp='SP_LP.dat'; nf='NF.dat'; out='DIR'" scripts/plots.gp
 set output out."/sparams_tt.png"
 set title "ANKRA S-parameters, tt, 1.2 V, 27 C (extracted core; make plots)"
 set ylabel "dB"

@@ -1,12 +1,9 @@
-# Reading an ngspice binary raw file of a transient (real, one plot).
-# Sourced by vmax.tcl and wake.tcl; the caller sets ::prog.
-
 proc fail {where msg} {
     puts stderr "$::prog: $where: $msg"
     exit 1
 }
 
-# FILE, or tran.raw in $SIGNOFF_DIR when no FILE is given
+# FILE, or tran.raw in the run folder $SIGNOFF_DIR
 proc raw_path {file} {
     if {$file ne ""} { return $file }
     if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
@@ -15,9 +12,8 @@ proc raw_path {file} {
     return [file join $::env(SIGNOFF_DIR) tran.raw]
 }
 
-# Opens the file and reads its header up to "Binary:". Returns a dict with
-# path, channel, nvars, npoints, vars (a list of {index name type}) and next
-# (the next point to read).
+# Reads the header up to "Binary:"; returns a dict of path, channel, nvars,
+# npoints, vars ({index name type} each) and next, the next point
 proc raw_open {path} {
     if {![file exists $path]} { fail $path "no such file (did the transient run?)" }
     if {[file size $path] == 0} { fail $path "empty file" }
@@ -75,7 +71,7 @@ proc raw_open {path} {
     fail $path "no 'Binary:' line; the file is empty, truncated or not an ngspice raw file"
 }
 
-# The values of the next point, every variable, as a list of doubles
+# next point, every variable
 proc raw_point {rawvar} {
     upvar 1 $rawvar raw
     set n [dict get $raw nvars]
@@ -89,7 +85,7 @@ proc raw_point {rawvar} {
     return $values
 }
 
-# After the last point: no data may follow
+# no data may follow the last point
 proc raw_close {rawvar} {
     upvar 1 $rawvar raw
     set fh [dict get $raw channel]
@@ -99,7 +95,7 @@ proc raw_close {rawvar} {
     close $fh
 }
 
-# The index of the vector named exactly NAME, e.g. v(rfout)
+# index of the vector named exactly NAME
 proc raw_index {raw name} {
     foreach v [dict get $raw vars] {
         if {[lindex $v 1] eq $name} { return [lindex $v 0] }
@@ -111,8 +107,7 @@ proc finite {x} {
     expr {$x == $x && $x < Inf && $x > -Inf}
 }
 
-# Reads every point and returns, for each index in INDICES, the list of its
-# values over time. Fails on a value that is not a finite number.
+# every point: one list of values over time for each index in INDICES
 proc raw_columns {rawvar indices} {
     upvar 1 $rawvar raw
     set n [dict get $raw nvars]

@@ -1,13 +1,3 @@
-# ngspice command script that saves every circuit node and runs one analysis.
-#
-#   tclsh scripts/savelist.tcl NAMES.raw OUT.cmd ?-also VECTOR ...? -- ANALYSIS ...
-#
-# NAMES.raw is an ASCII raw file of an operating point with every vector
-# (no .save in the deck). The compiled device models add tens of internal
-# unknowns a device, named DEVICE#..., which would make a transient of the
-# extracted core several GB; they are left out, and so is every branch
-# current but those named with -also. The script's save list only holds in
-# the analysis that the same script runs, so the analysis goes in it too.
 set prog savelist
 
 proc fail {where msg} {
@@ -38,6 +28,8 @@ while {[llength $rest]} {
 if {![llength $analysis]} { fail arguments "no analysis after --" }
 
 # NAMES
+# node voltages only; a compiled model's DEVICE#... unknowns would make the
+# extracted core's transient several GB
 if {![file exists $path]} { fail $path "no such file" }
 if {[catch {open $path r} fh]} { fail $path "cannot be read: $fh" }
 set count -1
@@ -73,6 +65,7 @@ if {![info exists seen] || $seen != $count} {
 if {![llength $names]} { fail $path "no node voltage" }
 
 # SCRIPT
+# A save list only holds in an analysis that the same script runs.
 set out "*ng_script\n"
 for {set i 0} {$i < [llength $names]} {incr i 10} {
     append out "save [join [lrange $names $i [expr {$i + 9}]]]\n"

@@ -1,41 +1,18 @@
 #!/usr/bin/env tclsh
-# sparam.tcl: the two-port figures of an ngspice S-parameter run.
-#
-#   tclsh scripts/sparam.tcl ?-band {LO HI}? ?-kband {LO HI}? ?-at F? ?FILE?
-#
-# FILE is what the bench deck writes after `sp dec ...`, with wr_singlescale,
-# wr_vecnames and `wrdata sp.dat s_1_1 s_2_1 s_1_2 s_2_2`: one header line
-#   frequency s_1_1 s_1_1 s_2_1 s_2_1 s_1_2 s_1_2 s_2_2 s_2_2
-# then rows  f re11 im11 re21 im21 re12 im12 re22 im22, f rising.
-# Without FILE it reads $SIGNOFF_DIR/sp.dat; with neither it fails.
-#
-# Prints, one `name = value` a line:
-#   s21_min_db s21_max_db s21_ripple_db s11_max_db s22_max_db   over -band
-#   k_min delta_max                                             over -kband
-#   s21_5g_db                                                   at -at
-# Over a band: every grid point inside it plus both band edges, the edges
-# interpolated linearly in frequency on the complex S-parameters; the file's
-# grid must cover the band. Rollett K = (1 - |S11|^2 - |S22|^2 + |D|^2) /
-# (2 |S12 S21|), D = S11 S22 - S12 S21.
-#
-# On any fault (missing, empty or garbled file, a grid that does not cover a
-# band, S12 S21 = 0 where K is needed, an S-parameter of exactly 0 where its dB
-# is needed, a bad option) it prints one line on stderr naming the file and the
-# fault, prints no figure, and exits 1. See scripts/README.md.
-
 set prog sparam.tcl
 set usage "usage: tclsh scripts/sparam.tcl ?-band {LO HI}? ?-kband {LO HI}? ?-at F? ?FILE?"
 
 source [file join [file dirname [info script]] wrdata.tcl]
 
-# --- options --------------------------------------------------------------
+# OPTIONS
 lassign [parse_args $argv {band kband at} $usage] given file
 set band  [parse_band -band  [expr {[dict exists $given band]  ? [dict get $given band]  : {3.1e9 7e9}}]]
 set kband [parse_band -kband [expr {[dict exists $given kband] ? [dict get $given kband] : {1e8 2e10}}]]
 set at    [number [expr {[dict exists $given at] ? [dict get $given at] : 5e9}] -at]
 set file  [input_file $file sp.dat]
 
-# --- read the table: f, then re and im of S11 S21 S12 S22 -------------------
+# TABLE
+# f, then re and im of S11 S21 S12 S22
 load_table $file {frequency s_1_1 s_1_1 s_2_1 s_2_1 s_1_2 s_1_2 s_2_2 s_2_2}
 
 proc db {name f re im} {
@@ -46,7 +23,7 @@ proc db {name f re im} {
     expr {10 * log10($p)}
 }
 
-# --- figures over the band ------------------------------------------------
+# BAND
 lassign $band blo bhi
 set s21min Inf; set s21max -Inf; set s11max -Inf; set s22max -Inf
 foreach f [bandpoints $file "band (-band)" $blo $bhi] {
@@ -60,7 +37,7 @@ foreach f [bandpoints $file "band (-band)" $blo $bhi] {
     if {$g22 > $s22max} { set s22max $g22 }
 }
 
-# --- stability over the K band --------------------------------------------
+# STABILITY
 lassign $kband klo khi
 set kmin Inf; set dmax 0.0
 foreach f [bandpoints $file "K band (-kband)" $klo $khi] {
@@ -79,7 +56,7 @@ foreach f [bandpoints $file "K band (-kband)" $klo $khi] {
     if {sqrt($d2) > $dmax} { set dmax [expr {sqrt($d2)}] }
 }
 
-# --- the spot frequency ---------------------------------------------------
+# SPOT FREQUENCY
 need_covered $file -at $at
 lassign [row_at $at] r11 i11 r21 i21
 set s21at [db S21 $at $r21 $i21]

@@ -43,9 +43,8 @@ set last [expr {[llength $times] - 1}]
 if {$last < 1} { fail $path "fewer than two points" }
 
 # EN RISING
-# The last crossing of EN through half the supply, upwards; EN must still
-# be high at the end.
-set ten ""
+# last upward crossing of half the supply; EN must still be high at the end
+set en_edge ""
 for {set k $last} {$k > 0} {incr k -1} {
     set before [expr {[lindex $enable [expr {$k - 1}]] - [lindex $supply [expr {$k - 1}]] / 2.0}]
     set after [expr {[lindex $enable $k] - [lindex $supply $k] / 2.0}]
@@ -53,14 +52,14 @@ for {set k $last} {$k > 0} {incr k -1} {
     if {$before < 0 && $after >= 0} {
         set t0 [lindex $times [expr {$k - 1}]]
         set t1 [lindex $times $k]
-        set ten [expr {$t0 + ($t1 - $t0) * (0 - $before) / ($after - $before)}]
+        set en_edge [expr {$t0 + ($t1 - $t0) * (0 - $before) / ($after - $before)}]
         break
     }
 }
-if {$ten eq ""} { fail $path "no rising edge of v(en) through half of v(vdd)" }
+if {$en_edge eq ""} { fail $path "no rising edge of v(en) through half of v(vdd)" }
 
 # STEADY TONE
-# Stretches where the envelope holds the level it has at the end
+# stretches where the envelope holds its final level
 set level [lindex $envelope end]
 if {$level <= 0} { fail $path "the tone is off at the end of the run (v(env) = $level)" }
 set steady {}
@@ -75,8 +74,8 @@ for {set k 0} {$k <= $last} {incr k} {
     }
 }
 
-# Fourier amplitude of WAVE at FREQ over [a, b], trapezoids on the points
-# with both ends interpolated
+# Fourier amplitude of WAVE at -freq over [a, b], trapezoids with both ends
+# interpolated
 proc amplitude {wave a b} {
     set w [expr {2 * acos(-1) * $::freq}]
     set i [lsearch -bisect -real -increasing $::times $a]
@@ -111,8 +110,8 @@ proc amplitude {wave a b} {
 }
 
 # WINDOWS
-# Whole cycles, on the source's cycle grid, each starting at least -settle
-# after the tone reached its level; the gain is read against half the EMF.
+# whole cycles on the source's cycle grid, at least -settle into each
+# stretch; the gain is read against half the EMF
 set period [expr {1.0 / $freq}]
 set span [expr {$cycles * $period}]
 set windows {}
@@ -141,25 +140,25 @@ if {!$here} { fail $path "no window of $cycles whole cycles with the tone steady
 set final [lindex $windows end 2]
 
 # FIGURE
-# From the EN edge to where the gain enters the band around its final value
-# for good, interpolated between the window centres on either side.
+# EN edge to the last entry into the band around the final gain,
+# interpolated between the window centres on either side
 set after {}
 foreach window $windows {
-    if {[lindex $window 1] > $ten} { lappend after $window }
+    if {[lindex $window 1] > $en_edge} { lappend after $window }
 }
-if {[llength $after] < 1} { fail $path "no window after the EN edge at $ten s" }
+if {[llength $after] < 1} { fail $path "no window after the EN edge at $en_edge s" }
 set out_of_band -1
 for {set k 0} {$k < [llength $after]} {incr k} {
     if {abs([lindex $after $k 2] - $final) > $band} { set out_of_band $k }
 }
 if {$out_of_band < 0} {
-    set twake [expr {max(0.0, [lindex $after 0 0] - $ten)}]
+    set t_wake [expr {max(0.0, [lindex $after 0 0] - $en_edge)}]
 } else {
     lassign [lindex $after $out_of_band] c0 -> g0
     lassign [lindex $after [expr {$out_of_band + 1}]] c1 -> g1
     set d0 [expr {abs($g0 - $final)}]
     set d1 [expr {abs($g1 - $final)}]
-    set twake [expr {$c0 + ($c1 - $c0) * ($d0 - $band) / ($d0 - $d1) - $ten}]
+    set t_wake [expr {$c0 + ($c1 - $c0) * ($d0 - $band) / ($d0 - $d1) - $en_edge}]
 }
 
-puts [format "t_wake_ns = %.6g" [expr {1e9 * $twake}]]
+puts [format "t_wake_ns = %.6g" [expr {1e9 * $t_wake}]]

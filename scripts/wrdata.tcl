@@ -1,19 +1,10 @@
-# wrdata.tcl: what the measurement scripts share, sourced by sparam.tcl and
-# nf.tcl: failing, reading numbers and bands, reading a table that ngspice's
-# wrdata wrote (with wr_singlescale and wr_vecnames), and interpolating it
-# linearly in frequency. The caller sets ::prog (its name, for messages).
-#
-# After load_table, ::freqs holds the rising frequencies and ::rows, for
-# each, the list of the other columns' values, ::linenos their lines in the
-# file; ::fmin and ::fmax the grid's ends.
-
-# One line on stderr, nothing on stdout, exit 1.
+# one line on stderr, nothing on stdout
 proc fail {where msg} {
     puts stderr "$::prog: $where: $msg"
     exit 1
 }
 
-# A number as ngspice's wrdata writes it: decimal, optional exponent, finite.
+# a finite decimal number, as wrdata writes it
 proc number {tok where} {
     if {[regexp -nocase {^[-+]?(nan|inf|infinity)$} $tok]} {
         fail $where "value '$tok' is not finite"
@@ -41,8 +32,7 @@ proc parse_band {opt value} {
     return [list $lo $hi]
 }
 
-# Reads `-name value` options (names without the dash) and at most one FILE.
-# Returns {values file}: a dict of the options given, and the file or "".
+# `-name value` options and at most one FILE; returns {values file}
 proc parse_args {argv names usage} {
     set values [dict create]
     set file ""
@@ -60,7 +50,7 @@ proc parse_args {argv names usage} {
     return [list $values $file]
 }
 
-# FILE, or NAME in $SIGNOFF_DIR (a bench's run folder) when no FILE is given.
+# FILE, or NAME in the run folder $SIGNOFF_DIR
 proc input_file {file name} {
     if {$file ne ""} { return $file }
     if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
@@ -69,9 +59,9 @@ proc input_file {file name} {
     return [file join $::env(SIGNOFF_DIR) $name]
 }
 
-# Reads the table: the header line must be exactly HEADER; then rows of as
-# many numbers, the first a positive frequency, rising. Fills ::freqs,
-# ::rows, ::fmin, ::fmax.
+# Reads a table whose header line is exactly HEADER, then rows of numbers
+# with a rising positive frequency first. Fills ::freqs, ::rows (the other
+# columns), ::linenos, ::fmin and ::fmax.
 proc load_table {file header} {
     set ncol [llength $header]
     if {![file exists $file]} { fail $file "no such file" }
@@ -120,21 +110,19 @@ proc load_table {file header} {
     set ::fmax [lindex $::freqs end]
 }
 
-# A band edge may lie outside the grid by the file's own rounding (13
-# significant digits) and no more: it is then taken at the grid's end.
+# A band edge may lie outside the grid by the file's 13-digit rounding and
+# no more; it is then taken at the grid's end.
 proc covered {f} {
     expr {$f >= $::fmin * (1 - 1e-9) && $f <= $::fmax * (1 + 1e-9)}
 }
 
-# Fails unless frequency F (named WHAT) lies on the grid.
 proc need_covered {file what f} {
     if {![covered $f]} {
         fail $file "$what [format %g $f] Hz not covered: the grid runs from [format %.12g $::fmin] to [format %.12g $::fmax] Hz"
     }
 }
 
-# The row's values at frequency f, linear in frequency between the two grid
-# points around it.
+# row at f, linear between the grid points around it
 proc row_at {f} {
     if {$f <= $::fmin} { return [lindex $::rows 0] }
     if {$f >= $::fmax} { return [lindex $::rows end] }
@@ -154,7 +142,7 @@ proc row_at {f} {
     return $out
 }
 
-# Frequencies of a band: its two edges and every grid point strictly inside.
+# band edges and every grid point strictly inside
 proc bandpoints {file what lo hi} {
     if {![covered $lo] || ![covered $hi]} {
         fail $file "$what [format %g $lo] to [format %g $hi] Hz not covered: the grid runs from [format %.12g $::fmin] to [format %.12g $::fmax] Hz"

@@ -1,25 +1,11 @@
-* ankra: ANKRA distributed low-noise amplifier, 3.1 to 7 GHz, IHP SG13G2
-*
-*   VDD --L_CH-- d0 --0.8L_D-- d1 --L_D-- d2 --L_D-- d3 --0.8L_D-- d4 --C_OUT-- RFOUT
-*                |             |          |          |
-*        R_D--C_D              xcell1     xcell2     xcell3   (CS--L_C--CG, CG gate at VCAS)
-*                              |          |          |
-*   RFIN --C_IN-- g0 --0.8L_G-- g1 --L_G-- g2 --L_G-- g3 --0.8L_G-- g4 --R_G-- vg (C_VG)
-*   IREF, EN, MODE --> xbias --> vg, vcas
-*
-* Both lines: 600 fF and 1.5 nH a section (50 ohm, cutoff 10.6 GHz), ends
-* m-derived with m = 0.6 (1.2 nH into 180 fF). Every inductor is ankra_ind,
-* outside the drawn core. The cells and the bias block are simulated as
-* extracted (capacitance only, each transistor's fingers joined back into
-* its drawn instances); the strap resistance that extraction leaves out is
-* restored here in series at each cell's ports, values from layout/ankra_cell.tcl.
+* ankra: distributed LNA, top level
 
 .subckt ankra RFIN RFOUT IREF EN MODE VDD VSS
 
-* INPUT AND GATE LINE
+* GATE LINE
 * C_IN 10 pF: 5 ohm at 3.1 GHz
 XCIN RFIN g0 cap_cmim w=81.6u l=81.6u
-* g0 180 fF: C_IN bottom plate 50 fF, wire 20 fF, pad 110 fF
+* g0 180 fF: C_IN plate 50 fF, wire 20 fF, pad 110 fF
 XCWG0 g0 VSS cparasitic c=70f
 XCPG0 g0 VSS cap_cmim w=8.51u l=8.51u
 XLG0 g0 g1 ankra_ind L=1.2n
@@ -36,15 +22,15 @@ XCPG3 g3 VSS cap_cmim w=10.42u l=10.42u
 * g4 180 fF: R_G and wire 30 fF, pad 150 fF
 XCWG4 g4 VSS cparasitic c=30f
 XCPG4 g4 VSS cap_cmim w=9.95u l=9.95u
-* R_G 43 ohm at 27 C, 50 ohm near 60 C (rsil +0.3 %/K); also feeds the gate bias
-XRG g4 vg VSS rsil w=2u l=11u b=0
+* R_G 43 ohm, rppd: flat over temperature, where rsil moves +0.33 %/K; also feeds the gate bias
+XRG g4 vg VSS rppd w=10u l=1.39u b=0
 * C_VG 20 pF: AC ground of R_G, and the EN-off time constant with the bias block
 XCVG vg VSS cap_cmim w=115.4u l=115.4u
 
 * CELLS
-* Gate feed 0.15 ohm; drain strap 0.13 ohm and
-* source return 0.13 ohm, each with 0.068 ohm of the units' own contacts;
-* XA and XB straps 0.15 ohm each with the contacts, in series with L_C.
+* Strap resistance as drawn, which the capacitance-only extraction leaves
+* out: gate feed 0.15 ohm, drain strap and source return 0.13 ohm plus
+* 0.068 ohm of unit contacts, XA and XB straps with contacts in series with L_C.
 XRG1 g1 gate1 Rparasitic R=0.15
 XRG2 g2 gate2 Rparasitic R=0.15
 XRG3 g3 gate3 Rparasitic R=0.15
@@ -60,19 +46,19 @@ XRS3 src3 VSS Rparasitic R=0.2
 XRC1 xa1 xl1 Rparasitic R=0.44
 XRC2 xa2 xl2 Rparasitic R=0.44
 XRC3 xa3 xl3 Rparasitic R=0.44
-* L_C tuned in both modes on the extracted cells
-XLC1 xl1 xb1 ankra_ind L=0.45n
-XLC2 xl2 xb2 ankra_ind L=0.45n
-XLC3 xl3 xb3 ankra_ind L=0.45n
+* L_C 0.42 nH, tuned in both modes on the extracted cells
+XLC1 xl1 xb1 ankra_ind L=0.42n
+XLC2 xl2 xb2 ankra_ind L=0.42n
+XLC3 xl3 xb3 ankra_ind L=0.42n
 
 * DRAIN LINE
-* L_CH 13 nH, 253 ohm at 3.1 GHz; 13 ohm drops 0.17 V at 12.8 mA; winding 40 fF
+* L_CH 13 nH: 253 ohm at 3.1 GHz, 0.17 V drop at 12.8 mA, winding 40 fF
 XLCH VDD d0 ankra_ind L=13n CP=40f
 * d0 180 fF: choke winding 40 fF, R_D and wire 30 fF, pad 110 fF
 XCWD0 d0 VSS cparasitic c=30f
 XCPD0 d0 VSS cap_cmim w=8.51u l=8.51u
-* R_D as R_G, into C_D 10 pF: AC-coupled back termination
-XRD d0 dterm VSS rsil w=2u l=11u b=0
+* back termination: R_D as R_G, AC-coupled by C_D 10 pF
+XRD d0 dterm VSS rppd w=10u l=1.39u b=0
 XCD dterm VSS cap_cmim w=81.6u l=81.6u
 XLD0 d0 d1 ankra_ind L=1.2n
 XLD1 d1 d2 ankra_ind L=1.5n
@@ -91,12 +77,12 @@ XCPD4 d4 VSS cap_cmim w=2.57u l=2.57u
 * C_OUT 10 pF: 5 ohm at 3.1 GHz
 XCOUT d4 RFOUT cap_cmim w=81.6u l=81.6u
 
-* BIAS AND ITS DISTRIBUTION
+* BIAS
 XBIAS IREF EN MODE vg_bias vcas_bias VDD VSS ankra_bias
 * VG wire to C_VG: 0.5 nH, 40 fF
 XLWVG vg_bias vg ankra_ind L=0.5n
 XCWVG vg_bias VSS cparasitic c=40f
-* VCAS bus: 0.2 nH from the block, then 0.2 nH and 20 fF to each cell
+* VCAS bus: 0.2 nH from the block, 0.2 nH and 20 fF to each cell
 XLWVC vcas_bias vcas_bus ankra_ind L=0.2n
 XCWVC vcas_bus VSS cparasitic c=40f
 XLWV1 vcas_bus vcas1 ankra_ind L=0.2n

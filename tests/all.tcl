@@ -1,28 +1,12 @@
-# all.tcl: runs the tcltest cases of the measurement scripts.
-#
-#   tclsh tests/all.tcl ?GLOB?        (from the project root)
-#
-# Sources every tests/*.test (or those whose name matches GLOB) in a fresh
-# child interpreter with tcltest and the helpers below, prints each failure
-# as tcltest reports it, prints the failures listed in tests/misses.txt as
-# listed misses, and ends on the line `N passed, N failed` (tcltest totals
-# over all files). Exit status 1 if a case fails that is not listed in
-# tests/misses.txt, if a case is skipped, if a file fails to load or runs no
-# case, or if tests/misses.txt is missing; 0 otherwise.
-#
-# Each ngspice run gets a fresh folder build/tests/CASE/, with
-# SPICE_USERINIT_DIR pointing to the empty folder build/tests/.userinit so
-# that no user start-up file loads; every deck sets num_threads=1 itself.
-# Runs are sequential: one process at a time.
-
 package require Tcl 8.6
 package require tcltest 2.5
 
 set testdir [file dirname [file normalize [info script]]]
 set root    [file dirname $testdir]
+# tclsh tests/all.tcl ?GLOB?, from the project root
 set pattern [expr {[llength $argv] ? [lindex $argv 0] : "*"}]
 
-# --- the listed misses ----------------------------------------------------
+# LISTED MISSES
 set missfile [file join $testdir misses.txt]
 if {![file exists $missfile]} {
     puts "all.tcl: $missfile is missing (it must exist, even empty)"
@@ -39,28 +23,28 @@ foreach line [split [read $fd] \n] {
 }
 close $fd
 
-# --- the run folders ------------------------------------------------------
+# RUN FOLDERS
+# An empty SPICE_USERINIT_DIR keeps any user start-up file out of the runs.
 set buildtests [file join $root build tests]
 set userinit   [file join $buildtests .userinit]
 file delete -force $userinit
 file mkdir $userinit
 
-# --- helpers given to every test file (namespace ankra) -------------------
+# HELPERS
 set helpers {
 namespace eval ankra {
     variable root
     variable buildtests
     variable userinit
 
-    # Path of a file in tests/cases/.
+    # path in tests/cases/
     proc case {name} {
         variable root
         file join $root tests cases $name
     }
 
-    # A fresh, empty run folder build/tests/NAME/, with a link `spice` to the
-    # project's spice/ so that a deck includes spice/ankra_ind.spice by its
-    # path from the project root.
+    # Fresh folder build/tests/NAME/. Its link to spice/ lets a deck include
+    # spice/ankra_ind.spice by its path from the project root.
     proc rundir {name} {
         variable buildtests
         variable root
@@ -71,10 +55,8 @@ namespace eval ankra {
         return $dir
     }
 
-    # Runs ngspice in batch mode on tests/cases/DECK in a fresh folder
-    # build/tests/NAME/ and returns that folder. Fails (an error, so the case
-    # fails) on a non-zero exit, an error line in the log, or a missing or
-    # empty output file OUT.
+    # Runs tests/cases/DECK in build/tests/NAME/ and returns the folder; an
+    # exit code, an error line or no output file OUT fails the case.
     proc spice {deck name out} {
         variable userinit
         set dir [rundir $name]
@@ -107,8 +89,8 @@ namespace eval ankra {
         return $dir
     }
 
-    # Runs scripts/SCRIPT with ARGS, SIGNOFF_DIR and SIGNOFF_TEMP unset
-    # unless ENV (a dict) sets them. Returns a dict: code, out, err.
+    # Runs scripts/SCRIPT with SIGNOFF_DIR and SIGNOFF_TEMP unset unless
+    # -env sets them; returns a dict of code, out and err.
     proc script {script args} {
         variable root
         set env {}
@@ -153,9 +135,8 @@ namespace eval ankra {
         return [dict create code $status out $out err [string trimright $err \n]]
     }
 
-    # The figures of a successful run as a dict; an error (so the case
-    # fails) if the run failed, wrote on stderr, or printed a line that is
-    # not `name = number`.
+    # Figures of a clean run as a dict; a failed run, a line on stderr or a
+    # line that is not `name = number` is an error.
     proc figures {res} {
         if {[dict get $res code] != 0} {
             error "script failed (exit [dict get $res code]): [dict get $res err]"
@@ -174,8 +155,7 @@ namespace eval ankra {
         return $figs
     }
 
-    # Appends to the list in VAR a note if figure NAME in FIGS is absent or
-    # further than TOL from EXPECTED.
+    # note in VAR unless NAME is within TOL of EXPECTED
     proc near {var figs name expected tol} {
         upvar 1 $var bad
         if {![dict exists $figs $name]} {
@@ -188,7 +168,7 @@ namespace eval ankra {
         }
     }
 
-    # Appends a note to VAR if figure NAME is absent or not below LIMIT.
+    # note in VAR unless NAME is below LIMIT
     proc below {var figs name limit} {
         upvar 1 $var bad
         if {![dict exists $figs $name]} {
@@ -198,8 +178,8 @@ namespace eval ankra {
         }
     }
 
-    # "" if the run failed as it must: non-zero exit, nothing on stdout, one
-    # line on stderr that matches every regexp in PATTERNS; else a note.
+    # "" for a proper refusal: an exit code, nothing on stdout and one line
+    # on stderr matching every pattern
     proc refused {res args} {
         set notes {}
         if {[dict get $res code] == 0} { lappend notes "exit 0, expected a failure" }
@@ -216,13 +196,13 @@ namespace eval ankra {
 }
 }
 
-# --- run every file -------------------------------------------------------
+# RUN EVERY FILE
 set passed 0
 set failed 0
 set skipped 0
-set failures {}      ;# {file case} of every failed case
+set failures {}      ;# {file case}
 set loaderrors {}
-set ran {}           ;# names of every case run
+set ran {}
 
 foreach testfile [lsort [glob -nocomplain -directory $testdir *.test]] {
     set tail [file tail $testfile]
@@ -231,8 +211,8 @@ foreach testfile [lsort [glob -nocomplain -directory $testdir *.test]] {
     $c eval [list set argv {}]
     $c eval [list set argc 0]
     $c eval {package require tcltest 2.5}
-    # Record the name of each case that fails (before import, so that the
-    # imported `test` is this wrapper).
+    # Wrap `test` before the import, so that the imported one records
+    # each failed case.
     $c eval {
         rename ::tcltest::test ::tcltest::OriginalTest
         proc ::tcltest::test {name args} {
@@ -252,7 +232,7 @@ foreach testfile [lsort [glob -nocomplain -directory $testdir *.test]] {
     $c eval [list set ankra::root $root]
     $c eval [list set ankra::buildtests $buildtests]
     $c eval [list set ankra::userinit $userinit]
-    # cleanupTests reports here instead of resetting the counts unseen.
+    # cleanupTests reports here instead of resetting the counts unseen
     set report {}
     interp alias $c ::tcltest::ReportToParent {} apply {{total pass skip fail args} {
         upvar #0 report r
@@ -280,7 +260,7 @@ foreach testfile [lsort [glob -nocomplain -directory $testdir *.test]] {
     interp delete $c
 }
 
-# --- summary --------------------------------------------------------------
+# SUMMARY
 set unlisted 0
 puts ""
 foreach f $failures {

@@ -1,7 +1,3 @@
-# crossings.test: the table that scripts/crossings.tcl makes from its runs
-# (-table), on hand-written run folders (tests/cases/crossings_runs/: one
-# crossing, three benches; crossings_empty/: a run that left no figure).
-
 proc crossings_table {name runs} {
     set out [ankra::rundir $name]
     set res [ankra::script crossings.tcl -table [ankra::case $runs] $out]

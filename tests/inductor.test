@@ -1,15 +1,4 @@
-# inductor.test: the inductor model spice/ankra_ind.spice alone, from an AC
-# run at 10 GHz (tests/cases/ind_q.sp), against the architecture's "Inductor
-# model": Q = Im(Z)/Re(Z) = 10 +- 0.2 at 10 GHz for 0.5, 1.6 and 15 nH.
-# Run through tests/all.tcl, which supplies tcltest and the ankra:: helpers.
-#
-# Hand computation, per nH (every element scales with L, so Z scales with L
-# and Q does not): R_S = 1 ohm, R_P = 747 ohm, X = w L = 62.8319 ohm at
-# 10 GHz, Z = R_P (R_S + jX)/(R_P + R_S + jX) = 6.22554 + 62.2249j ohm,
-# Q = X/(R_S + (R_S^2 + X^2)/R_P) = 62.8319/(1 + 3948.84/747) = 9.99510.
-# CP adds 1e-21 F across the ends: 6e-11 S against 1e-3 S at 15 nH, nothing.
-
-# The impedances of ind.dat as a dict: inductance in nH -> {re im}.
+# ind.dat as a dict: nH -> {re im}
 proc ind_impedances {} {
     set dir [ankra::spice ind_q.sp inductor-q ind.dat]
     set fd [open [file join $dir ind.dat] r]
@@ -29,12 +18,17 @@ proc ind_impedances {} {
     return [dict create 0.5 [list $r05 $i05] 1.6 [list $r16 $i16] 15 [list $r15 $i15]]
 }
 
+# Per nH at 10 GHz: R_S = 1 ohm, R_P = 747 ohm, X = 62.8319 ohm,
+# Z = R_P (R_S + jX)/(R_P + R_S + jX) = 6.22554 + 62.2249j ohm,
+# Q = X/(R_S + (R_S^2 + X^2)/R_P) = 9.99510. Every element scales with L, so
+# Q does not. CP's 1e-21 F is 6e-11 S against 1e-3 S at 15 nH.
+
 test inductor-q {Q(10 GHz) = 10 +- 0.2 and Z = L times the per-nH hand value, for 0.5, 1.6 and 15 nH} -body {
     set bad {}
     dict for {lnh z} [ind_impedances] {
         lassign $z re im
         set q [expr {$im / $re}]
-        # The architecture's requirement: Q = 10 +- 0.2 (hand value 9.99510).
+        # Q = 10 +- 0.2 at 10 GHz (hand value 9.99510)
         if {abs($q - 10.0) > 0.2} { lappend bad "L = $lnh nH: Q = $q, expected 10 +- 0.2" }
         # The model's own figure, to 1e-4: a Q that held only by chance shows here.
         if {abs($q - 9.99510) > 1e-4} { lappend bad "L = $lnh nH: Q = $q, hand value 9.99510" }

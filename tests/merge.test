@@ -1,7 +1,3 @@
-# merge.test: scripts/merge_fingers.tcl, the extracted fingers joined back
-# into the schematic's instances, on hand-written netlists
-# (tests/cases/merge_*.spice, hand answers below).
-
 proc merge_run {name extracted schematic} {
     set out [file join [ankra::rundir $name] merged.spice]
     set res [ankra::script merge_fingers.tcl [ankra::case $extracted] [ankra::case $schematic] $out]

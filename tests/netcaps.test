@@ -1,8 +1,3 @@
-# netcaps.test: scripts/netcaps.tcl, which puts a drawn cell's wiring
-# capacitors on its schematic for the nf_hg_drawn bench. Inputs are
-# hand-written netlists (tests/cases/netcaps_*.spice, hand answers in their
-# comments).
-
 proc netcaps {name extracted} {
     set dir [ankra::rundir $name]
     set out [file join $dir cells.spice]
@@ -51,7 +46,7 @@ test netcaps-schematic-given {the schematic given as the extracted cell adds not
     set bad
 } -result {}
 
-# --- faults: each must exit non-zero, print no figure, one line on stderr --
+# FAULTS
 
 test netcaps-fail-missing {a missing extracted netlist} -body {
     ankra::refused [lindex [netcaps netcaps-fail-missing no_such.spice] 0] {no such file}

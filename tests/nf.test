@@ -1,22 +1,12 @@
-# nf.test: scripts/nf.tcl on ngspice .noise runs of ideal networks
-# (tests/cases/nf_*.sp) against closed-form answers worked out by hand.
-# Run through tests/all.tcl, which supplies tcltest and the ankra:: helpers.
-#
-# Notation: Rs = 50 ohm source, T0 = 290 K, T the simulation temperature,
-# F = 1 + (inoise^2 - 4kT Rs)/(4kT0 Rs). Each deck sweeps
-# `noise v(out) vsrc dec 200 1G 10G`. ngspice's Boltzmann constant
-# (1.38064852e-23) differs from the script's (1.380649e-23) by 3.5e-7,
-# 2e-6 dB at most; band-edge interpolation moves these figures by under
-# 2e-5 dB. Tolerances of 1e-3 dB still see a wrong temperature (0.9 dB at
-# 85 C), a wrong end of the band, or the load's noise (3 dB).
-
-# Runs DECK, then the script on its nf.dat with ARGS; returns the run.
+# F = 1 + (inoise^2 - 4kT Rs)/(4kT0 Rs). ngspice's Boltzmann constant differs
+# from the script's by 3.5e-7 (2e-6 dB), and band-edge interpolation moves
+# these figures by under 2e-5 dB.
 proc nf_run {deck name args} {
     set dir [ankra::spice $deck $name nf.dat]
     ankra::script nf.tcl {*}$args [file join $dir nf.dat]
 }
 
-test nf-pad6-quiet {matched 6 dB pad at 290 K, noiseless load: NF = 6.02 dB (design review R6)} -body {
+test nf-pad6-quiet {matched 6 dB pad at 290 K, noiseless load: NF = 6.02 dB} -body {
     set f [ankra::figures [nf_run nf_pad6_quiet.sp nf-pad6-quiet -temp 16.85]]
     set bad {}
     # A matched attenuator of loss L at T0 has F = L. With the typed resistors
@@ -24,8 +14,7 @@ test nf-pad6-quiet {matched 6 dB pad at 290 K, noiseless load: NF = 6.02 dB (des
     # H = 0.5 * 0.49999975 = 0.249999875; source and pad are 50.00005 ohm at
     # the output, so 4kT0 * 50.00005 * (50/100.00005)^2 = 4kT0 * 12.5
     # on the node; referred back: F = 12.5/(H^2 * 50) = 4.000004
-    # -> 6.020604 dB (6.0206 for the exact pad). The review asks +-0.02 dB;
-    # this holds it to 0.001 dB.
+    # -> 6.020604 dB (6.0206 for the exact pad), held to 0.001 dB.
     foreach n {nf_max_db nf_min_db nf_5g_db} { ankra::near bad $f $n 6.020604 0.001 }
     set bad
 } -result {}

@@ -1,8 +1,3 @@
-# nf_drawn.test: benches/nf_drawn.tcl, the command bench nf_hg_drawn, refuses
-# to run outside signoff or without its inputs. Its noise run needs the kit
-# and is made by signoff at every corner; the capacitor mapping is
-# netcaps.test's and the noise figure nf.test's.
-
 proc nf_drawn {env} {
     set saved {}
     foreach v {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_TEMP} {

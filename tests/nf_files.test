@@ -1,16 +1,6 @@
-# nf_files.test: scripts/nf.tcl on hand-written data files
-# (tests/cases/nf_*.dat): known values, interpolation, temperature and
-# source resistance, and every fault that must make it fail with one clear
-# line on stderr and no figure.
-# Run through tests/all.tcl, which supplies tcltest and the ankra:: helpers.
-#
-# nf_good.dat holds rows at 1, 3, 5, 8 and 10 GHz with
-#   inoise = sqrt(4 k T0 Rs F), k = 1.380649e-23, T0 = 290 K, Rs = 50 ohm,
-#   F = 1.5, 2, 2.5, 4, 4
-# typed to 13 digits (onoise = inoise/4, unused). So, read at 290 K,
-# F(f) = inoise^2/(4 k T0 Rs), linear between rows. Each faulty file is
-# nf_good.dat with one fault typed in.
-
+# nf_good.dat: F = 1.5, 2, 2.5, 4, 4 at 1, 3, 5, 8, 10 GHz as
+# inoise = sqrt(4 k T0 Rs F) to 13 digits (onoise unused). Each faulty file
+# is nf_good.dat with one fault.
 proc nf_file {name args} {
     ankra::script nf.tcl {*}$args [ankra::case $name]
 }
@@ -69,7 +59,7 @@ test nf-file-rs-100 {the same file read with a 100 ohm source} -body {
     set bad
 } -result {}
 
-# --- faults: each must exit non-zero, print no figure, one line on stderr --
+# FAULTS
 
 test nf-fail-no-temperature {neither -temp nor SIGNOFF_TEMP} -body {
     ankra::refused [nf_file nf_good.dat] {^nf\.tcl: no temperature: } {SIGNOFF_TEMP}

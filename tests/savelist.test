@@ -1,6 +1,3 @@
-# savelist.test: scripts/savelist.tcl, the tran bench's save script, on
-# hand-written operating-point raw files and on one ngspice run.
-
 proc read_text {path} {
     set fd [open $path r]; set text [read $fd]; close $fd
     return $text

@@ -1,16 +1,6 @@
-# sparam.test: scripts/sparam.tcl on ngspice runs of ideal R, L, C two-ports
-# (tests/cases/sp_*.sp) against closed-form answers worked out by hand.
-# Run through tests/all.tcl, which supplies tcltest and the ankra:: helpers.
-#
-# Notation: Z0 = 50 ohm, w = 2 pi f. The decks sweep `sp dec 200 100Meg 21G`
-# so that the grid covers the default K band of 0.1 to 20 GHz. Band edges are
-# linear interpolations between grid points 1.16 % apart: on these networks
-# that moves a dB figure by at most 3e-4 dB and K by at most 5e-5 (worked
-# out for each case from the closed form), well inside the tolerances.
-# Every tolerance is far below what a factor of 2 (6 dB, or K and D doubled),
-# a swapped port or a wrong end of the band would move the figure.
-
-# Runs DECK, then the script on its sp.dat with ARGS; returns the figures.
+# The decks sweep to 21 GHz to cover the default K band. Band edges are
+# interpolated between grid points 1.16 % apart, which moves these figures
+# by at most 3e-4 dB and K by 5e-5.
 proc sp_figures {deck name args} {
     set dir [ankra::spice $deck $name sp.dat]
     ankra::figures [ankra::script sparam.tcl {*}$args [file join $dir sp.dat]]
@@ -100,7 +90,7 @@ test sparam-series-c {series 1 pF: S21 rises across the band, S11 falls; worst a
     set bad
 } -result {}
 
-# For a T of series R1 (port 1), shunt Z3 = jX, series R2 (port 2):
+# T of series R1 (port 1), shunt Z3 = jX, series R2 (port 2), Z0 = 50 ohm:
 #   z11 = R1 + Z3, z22 = R2 + Z3, z12 = z21 = Z3, and Rollett K in Z form
 #   K = (2 Re z11 Re z22 - Re(z12 z21)) / |z12 z21|
 #     = (2 R1 R2 + X^2)/X^2 = 1 + 2 R1 R2 / X^2,

@@ -1,14 +1,6 @@
-# sparam_files.test: scripts/sparam.tcl on hand-written data files
-# (tests/cases/sp_*.dat): known values, interpolation, options, and every
-# fault that must make it fail with one clear line on stderr and no figure.
-# Run through tests/all.tcl, which supplies tcltest and the ankra:: helpers.
-#
-# sp_good.dat holds rows at 0.1, 1, 3, 5, 8 and 20 GHz, each with
-#   S11 = 0.1, S21 = -0.5, S12 = 0.05, S22 = 0.2j
-# (S12 differs from S21 and S22 is imaginary, so that a swapped column, port
-# or real/imaginary pair moves a figure). Each faulty file is sp_good.dat with
-# one fault typed in.
-
+# sp_good.dat: S11 = 0.1, S21 = -0.5, S12 = 0.05, S22 = 0.2j at 0.1, 1, 3, 5,
+# 8 and 20 GHz, so that a swapped column or port, or re and im read the wrong
+# way, moves a figure. Each faulty file is sp_good.dat with one fault.
 proc sp_file {name args} {
     ankra::script sparam.tcl {*}$args [ankra::case $name]
 }
@@ -64,7 +56,7 @@ test sparam-file-signoff-dir {no FILE: reads $SIGNOFF_DIR/sp.dat} -body {
     set bad
 } -result {}
 
-# --- faults: each must exit non-zero, print no figure, one line on stderr --
+# FAULTS
 
 test sparam-fail-no-input {no FILE and no SIGNOFF_DIR} -body {
     ankra::refused [ankra::script sparam.tcl] {^sparam\.tcl: } {SIGNOFF_DIR is not set}

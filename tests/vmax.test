@@ -1,9 +1,3 @@
-# Cases for scripts/vmax.tcl, the tran bench's highest and least node figures.
-# Inputs: ideal-element decks in tests/cases/ with hand answers in their
-# comments, hand-written raw files there (named .raw.txt: hand-written
-# inputs, not simulator output), and raw files that a case damages on
-# purpose (truncated, NaN) written here from a good one.
-
 package require tcltest 2
 namespace import ::tcltest::*
 
@@ -12,8 +6,8 @@ set work [file join $root build tests vmax]
 file delete -force $work
 file mkdir $work [file join $work init]
 
-# Runs one deck of tests/cases/ with ngspice in the work folder, with no
-# user start-up file, in a fresh folder of its own, and returns the path of the raw file it wrote.
+# Runs tests/cases/NAME.sp in a fresh folder with no user start-up file;
+# returns the raw file's path.
 proc vmax_sim {name} {
     global root work
     set run [file join $work $name]
@@ -27,7 +21,7 @@ proc vmax_sim {name} {
     return [file join $run $name.raw]
 }
 
-# Runs vmax.tcl; returns {status output} with status 0 or 1.
+# {status output} of vmax.tcl
 proc vmax_run {args} {
     global root
     set status [catch {exec tclsh [file join $root scripts vmax.tcl] {*}$args 2>@1} out]
@@ -104,9 +98,9 @@ test vmax-no-input {no file and no SIGNOFF_DIR fails} -body {
     list $status [string match {*SIGNOFF_DIR is not set*} $out]
 } -result {1 1}
 
-# --- the least node and the node set (-within, -pins) ---------------------
+# LEAST NODE AND NODE SET
 
-# Value of figure NAME in OUT, or "" if absent
+# figure NAME in OUT, or ""
 proc vmax_figure {out name} {
     if {![regexp -line "^$name = (\\S+)\$" $out -> v]} { return "" }
     return $v
@@ -116,8 +110,7 @@ proc close_to {value expected} {
     expr {$value ne "" && abs($value - $expected) < 1e-6}
 }
 
-# A binary raw file of a transient: NAMES and TYPES of the vectors, time
-# first, and ROWS of values
+# binary transient raw file: NAMES and TYPES, time first, and ROWS
 proc vmax_write_raw {path names types rows} {
     set head "Title: * hand-written case\nPlotname: Transient Analysis\nFlags: real\n"
     append head "No. Variables: [llength $names]\nNo. Points: [llength $rows]\nVariables:\n"

@@ -1,8 +1,4 @@
-# wake.test: scripts/wake.tcl, the tran bench's wake-up time, on ngspice
-# runs of ideal sources (tests/cases/wake_*.sp, hand answers in their
-# comments) and on raw files written here with one fault each.
-
-# Each deck runs once a file; later cases read the same raw file
+# one run a deck; later cases read its raw file
 proc wake_sim {name} {
     global wake_runs
     if {![info exists wake_runs($name)]} {
@@ -11,8 +7,8 @@ proc wake_sim {name} {
     return $wake_runs($name)
 }
 
-# A binary raw file of the five vectors wake.tcl reads. ROWS hold
-# {time rfout emf env en vdd}; a vector name may be swapped for another.
+# raw file of the five vectors wake.tcl reads, ROWS of
+# {time rfout emf env en vdd}; NAMES can rename one
 proc wake_raw {name rows {names {time v(rfout) v(emf) v(env) v(en) v(vdd)}}} {
     set dir [ankra::rundir $name]
     set path [file join $dir $name.raw]
@@ -31,8 +27,8 @@ proc wake_raw {name rows {names {time v(rfout) v(emf) v(env) v(en) v(vdd)}}} {
     return $path
 }
 
-# Rows every STEP seconds to STOP of a 5 GHz tone of envelope [ENV t] into a
-# gain of one half, with EN at [EN t] and a 1.2 V supply
+# rows every STEP to STOP: a 5 GHz tone of envelope [ENV t] at a gain of one
+# half, EN at [EN t], VDD 1.2 V
 proc wake_rows {step stop env en} {
     set rows {}
     set n [expr {round($stop / $step)}]
@@ -79,7 +75,7 @@ test wake-signoff-dir {no FILE: reads $SIGNOFF_DIR/tran.raw} -body {
     set bad
 } -result {}
 
-# --- faults: each must exit non-zero, print no figure, one line on stderr --
+# FAULTS
 
 test wake-fail-no-input {no FILE, no SIGNOFF_DIR} -body {
     ankra::refused [ankra::script wake.tcl] {SIGNOFF_DIR is not set}

@@ -4,10 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {ankra_bias: bias of the three ANKRA cells. Low-voltage cascode current mirror, no feedback amplifier.
+T {ankra_bias: low-voltage cascode mirror for the three cells, no feedback amplifier.
 IREF (100 uA sunk) is multiplied on the PMOS side into a replica of two cell units; MODE switches the replica's current.
 
-Operating point, tt, 1.2 V, 27 C, schematic, block bench ankra_bias_op (three ankra_cell loads, drain line through 13 ohm):
+tt, 1.2 V, 27 C, three ankra_cell loads:
                           MODE=1 (high gain)   MODE=0 (low power)
   each cell               3.995 mA             2.096 mA
   replica (Mrep_cs1+2)    788 uA               408 uA
@@ -20,10 +20,9 @@ Operating point, tt, 1.2 V, 27 C, schematic, block bench ankra_bias_op (three an
   x_rep, cell XA          0.396 V, 0.414 V     0.365 V, 0.391 V
   VCAS, vcas_mid          1.011 V, 0.403 V     0.925 V, 0.323 V
   block VDD + IREF        1.051 mA             0.672 mA
-  supply power, 3 cells   15.64 mW             8.35 mW
 
-EN=0 (both modes): the IREF gate opens and Moff_iref holds IREF at VDD; nref, vg_int, x_rep, vcas_int to VSS; pbias, p_in, p_lp, p_hg to VDD;
-nturn_s held low through Moff_turn. VG falls through Rvg into C_VG, VCAS through Rvcas after it (block bench ankra_bias_tran).} -1000 -1900 0 0 0.25 0.25 {}
+EN=0: IREF held at VDD by Moff_iref; nref, vg_int, x_rep, vcas_int at VSS; pbias, p_in, p_lp, p_hg at VDD;
+nturn_s low through Moff_turn. VG falls through Rvg into C_VG first, VCAS through Rvcas after it.} -1000 -1900 0 0 0.25 0.25 {}
 T {Ports, in the order of the symbol} -1000 -1040 0 0 0.25 0.25 {}
 C {iopin.sym} -1000 -1000 0 0 {name=p1 lab=IREF}
 C {iopin.sym} -1000 -960 0 0 {name=p2 lab=EN}

@@ -4,47 +4,20 @@ K {}
 V {}
 S {}
 E {}
-T {ankra_cell: bandwidth-enhanced NMOS cascode cell of the distributed LNA (one of three on the lines).
-CS (MCS1..10) drives XA; L_C is not in the cell: the top level puts the inductor model ankra_ind from XA to XB;
-CG (MCG1..10) from XB to the drain line D, its gates on vcas_loc, an RF ground of its own (RCAS, CCAS).
-Supply VDD 1.08 to 1.32 V; drain line D about 0.93 to 1.17 V under it (choke drop about 150 mV); no node above 1.6 V.
-Bodies at VSS. EN=0: G and VCAS at VSS from the bias block.
-
-Operating point, tt, 27 C, D at 1.05 V, run benches/blocks/ankra_cell_ac.sp (high gain / low power):
-  cell current 4.00 / 2.10 mA (MODE=1 / MODE=0)
-  VGS(CS) = V(G) 0.575 / 0.526 V;  gm CS 45.5 / 29.3 mS;  gm CG 43.5 / 27.8 mS;  VGS(CG) 0.575 / 0.517 V
-  V(XA) = Vds CS 0.281 / 0.260 V (Vdsat CS 0.181 / 0.159 V, plus 0.1 V);  V(XB) 0.283 / 0.260 V
-  VCAS = V(vcas_loc) 0.858 / 0.778 V (bias rule VGS(CG) + Vdsat(CS) + 0.1 V)
-  C_in at G 451 / 414 fF (5 GHz, Miller with 25 ohm at D);  C_out at D 189 / 179 fF
-  CG gates follow their source by 16 / 13 % at 3.1 GHz and 8 / 7 % at 20 GHz
-
-Same bench at ss_hot (ss, 85 C, res and cap wcs, D at 0.93 V), from a copy of the deck:
-  V(G) 0.602 / 0.550 V;  gm CS 42.7 / 27.7 mS (40 mS needed in high gain);  gm CG 41.5 / 26.7 mS
-  VCAS 0.899 / 0.817 V;  C_in at G 424 / 390 fF;  C_out at D 193 / 184 fF
-
-L_C from the maximally flat condition (Heydari, IEEE JSSC 2007, section III-A, eq. (3)),
-L_C = sqrt(2) (C_i,cg + C_o,cs) / g_m,cg^2, capacitances at 5 GHz (high gain / low power):
-  tt:      C_i,cg 146 / 161 fF;  C_o,cs 331 / 274 fF;  max-flat 0.36 / 0.79 nH;  tuned 0.40 / 0.60 nH
-  ss_hot:  C_i,cg 152 / 165 fF;  C_o,cs 319 / 267 fF;  max-flat 0.39 / 0.86 nH;  tuned 0.40 / 0.65 nH
-  C_o,cs is read with G from 25 ohm, so gm Cgd Rs is in it. Tuned: flattest v(D)/v(G), D into 25 ohm.
-  One value for both modes, 0.40 nH at tt: high gain peaks 0.15 dB, -1 dB at 17.6 GHz;
-  low power 0.58 dB down at 7 GHz, -1 dB at 10.7 GHz. The amplifier retunes it on its own lines.
-
-Headroom, ss, -20 C, D at 0.93 V, 4.0 mA, run benches/blocks/ankra_cell_op.sp:
-  VCAS 0.923 V, 23 mV over the 0.9 V wanted for the bias block's PMOS source under VDD 1.08 V;
-  Vds CS 0.265 V = Vdsat 0.165 V + 0.1 V;  Vds CG 0.664 V = Vdsat 0.154 V + 0.3 V + 0.21 V margin.} -700 180 0 0 0.3 0.3 {}
-T {CG: 10 x sg13_lv_nmos rfmode=1, w=25u l=0.13u ng=5 (5 um fingers), the CS unit: gm 43.5 mS at 4.0 mA,
-C_i,cg 146 fF; ten instances keep the kit's 40 ohm rfmode gate resistance per instance near 4.6 ohm a cell.
-The bias block's VCAS replica copies this unit.} 0 -400 0 0 0.25 0.25 {}
-T {CS: 10 x sg13_lv_nmos rfmode=1, w=25u l=0.13u ng=5 (5 um fingers): 45.5 mS at 4.0 mA, 42.7 mS at ss_hot
-against the 40 mS the gain needs (S21 = N gm Z/2); ten instances: gate resistance 4.6 ohm instead of 46 ohm.
-Fixed: the bias block's mirror replica is this unit, drawn the same way.} 0 100 0 0 0.25 0.25 {}
-T {RCAS: rppd w=1u l=1.65u, 494 ohm at tt: decouples this cell's CG
-gates from the shared VCAS net (design review R9); w twice the kit
-minimum of 0.5 um so that width tolerance counts less; no DC current.
-CCAS: cap_rfcmim 31.5 x 31.5 um, wfeed 5u: 1.49 pF, 34 ohm at 3.1 GHz,
-2.8 ohm at 20 GHz, self-resonance 28.9 GHz, above the 20 GHz stability
-range (a larger plate resonates lower). Corner with RCAS 216 MHz.} -700 -40 0 0 0.25 0.25 {}
+T {ankra_cell: cascode cell, one of three on the lines; L_C (XA to XB) is outside the cell.
+tt, 27 C, D at 1.05 V (high gain / low power):
+  cell current 4.00 / 2.10 mA
+  V(G) 0.575 / 0.526 V;  V(XA) 0.281 / 0.260 V;  V(XB) 0.283 / 0.260 V
+  VCAS = V(vcas_loc) 0.858 / 0.778 V, no DC current
+EN=0: G and VCAS at VSS from the bias block.} -700 180 0 0 0.3 0.3 {}
+T {CG: 10 units w=25u l=0.13u ng=5 rfmode=1: 43.5 mS at 4.0 mA.
+Ten instances keep the rfmode gate resistance near 4.6 ohm a cell.} 0 -400 0 0 0.25 0.25 {}
+T {CS: 10 units as the CG: 45.5 mS at 4.0 mA, 42.7 mS at ss_hot (40 mS needed).
+The bias block's replica is this unit, drawn the same way.} 0 100 0 0 0.25 0.25 {}
+T {RCAS 494 ohm: decouples this cell's CG gates from the shared
+VCAS net; w=1u, twice the minimum, for width tolerance.
+CCAS 1.49 pF: 34 ohm at 3.1 GHz, self-resonance 28.9 GHz,
+above the 20 GHz stability range.} -700 -40 0 0 0.25 0.25 {}
 C {iopin.sym} -600 -400 0 1 {name=p1 lab=G}
 C {iopin.sym} -600 -360 0 1 {name=p2 lab=D}
 C {iopin.sym} -600 -320 0 1 {name=p3 lab=XA}

@@ -1,4 +1,4 @@
-* ankra_bias diode loops: impedance at IREF, nrep and pbias over frequency (block bench ankra_bias_loop)
+* ankra_bias diode loops: impedance at IREF, nrep and pbias
 
 * CORNER
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt

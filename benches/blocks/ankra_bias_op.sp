@@ -1,4 +1,4 @@
-* ankra_bias operating point in both modes (block bench ankra_bias_op)
+* ankra_bias operating point in both modes
 
 * CORNER
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
@@ -7,17 +7,16 @@
 .temp 27
 .param vdd=1.2
 
-.param tmf=2u
-.param tend=3.6u
-.csparam tend={tend}
+.param t_mode_fall=2u
+.param t_stop=3.6u
+.csparam t_stop={t_stop}
 
 .include ../../../spice/ankra_ind.spice
 .include ../../../build/ankra_cell.spice
 .include ../../../build/ankra_bias.spice
 
 * CELL LOAD
-* One ankra_cell with L_C across XA and XB; its gate takes VG through the
-* gate line's 50 ohm termination.
+* one ankra_cell and its L_C, gate through the 50 ohm termination
 .subckt stack d vg vcas vss
 rg vg g 50
 xcell g d xa xb vcas vss ankra_cell
@@ -28,7 +27,7 @@ xlc xa xb ankra_ind L=0.6n
 vsup vdd 0 pwl(0 0 1n {vdd})
 ven en_src 0 pwl(0 0 1n {vdd})
 ren en_src en 1k
-vmode mode_src 0 pwl(0 0 1n {vdd} {tmf} {vdd} {tmf+100p} 0)
+vmode mode_src 0 pwl(0 0 1n {vdd} {t_mode_fall} {vdd} {t_mode_fall+100p} 0)
 rmode mode_src mode 1k
 
 * REFERENCE
@@ -37,7 +36,6 @@ xmref_d pref pref vdd vdd sg13_lv_pmos w=40u l=4u ng=4
 xmref_o iref_src pref vdd vdd sg13_lv_pmos w=40u l=4u ng=4
 
 * BLOCK AND LOADS
-* The drain line takes the three cells' current through the choke's 13 ohm.
 vam_vdd vdd vdd_ip 0
 vam_iref iref_src iref 0
 xbias iref en mode vg vcas vdd_ip 0 ankra_bias
@@ -59,71 +57,71 @@ xload3 d3 vg vcas 0 stack
 
 .control
 set num_threads=1
-tran 1n $&tend 0 2n
+tran 1n $&t_stop 0 2n
 
-let icell = (i(vam_d1) + i(vam_d2) + i(vam_d3))/3
-let ibias = i(vam_vdd) + i(vam_iref)
-let itotal = ibias + i(vam_d1) + i(vam_d2) + i(vam_d3)
-let csvsat = v(xload1.xa) - @n.xload1.xcell.xmcs1.nsg13_lv_nmos[vdss]
-let cgvsat = v(d1) - v(xload1.xb) - @n.xload1.xcell.xmcg1.nsg13_lv_nmos[vdss]
-let repvsat = v(xbias.nrep) - v(xbias.x_rep) - @n.xbias.xmrep_cg1.nsg13_lv_nmos[vdss]
+let i_cell = (i(vam_d1) + i(vam_d2) + i(vam_d3))/3
+let i_bias = i(vam_vdd) + i(vam_iref)
+let i_total = i_bias + i(vam_d1) + i(vam_d2) + i(vam_d3)
+let cs_vsat = v(xload1.xa) - @n.xload1.xcell.xmcs1.nsg13_lv_nmos[vdss]
+let cg_vsat = v(d1) - v(xload1.xb) - @n.xload1.xcell.xmcg1.nsg13_lv_nmos[vdss]
+let rep_vsat = v(xbias.nrep) - v(xbias.x_rep) - @n.xbias.xmrep_cg1.nsg13_lv_nmos[vdss]
 
 * HIGH GAIN
-meas tran ic_hg_a avg icell from=1.5u to=1.6u > /dev/null
-meas tran ic_hg avg icell from=1.9u to=2.0u > /dev/null
+meas tran i_cell_hg_early avg i_cell from=1.5u to=1.6u > /dev/null
+meas tran i_cell_hg avg i_cell from=1.9u to=2.0u > /dev/null
 meas tran vdd_hg avg v(vdd) from=1.9u to=2.0u > /dev/null
-meas tran viref_hg avg v(iref) from=1.9u to=2.0u > /dev/null
+meas tran v_iref_hg avg v(iref) from=1.9u to=2.0u > /dev/null
 meas tran vg_hg avg v(vg) from=1.9u to=2.0u > /dev/null
 meas tran vcas_hg avg v(vcas) from=1.9u to=2.0u > /dev/null
-meas tran xa_hg avg v(xload1.xa) from=1.9u to=2.0u > /dev/null
-meas tran xb_hg avg v(xload1.xb) from=1.9u to=2.0u > /dev/null
-meas tran d_hg avg v(d1) from=1.9u to=2.0u > /dev/null
-meas tran csv_hg avg csvsat from=1.9u to=2.0u > /dev/null
-meas tran cgv_hg avg cgvsat from=1.9u to=2.0u > /dev/null
-meas tran repv_hg avg repvsat from=1.9u to=2.0u > /dev/null
-meas tran ib_hg avg ibias from=1.9u to=2.0u > /dev/null
-meas tran it_hg avg itotal from=1.9u to=2.0u > /dev/null
+meas tran v_xa_hg avg v(xload1.xa) from=1.9u to=2.0u > /dev/null
+meas tran v_xb_hg avg v(xload1.xb) from=1.9u to=2.0u > /dev/null
+meas tran v_d_hg avg v(d1) from=1.9u to=2.0u > /dev/null
+meas tran cs_vsat_hg avg cs_vsat from=1.9u to=2.0u > /dev/null
+meas tran cg_vsat_hg avg cg_vsat from=1.9u to=2.0u > /dev/null
+meas tran rep_vsat_hg avg rep_vsat from=1.9u to=2.0u > /dev/null
+meas tran i_bias_hg avg i_bias from=1.9u to=2.0u > /dev/null
+meas tran i_total_hg avg i_total from=1.9u to=2.0u > /dev/null
 
 * LOW POWER
-meas tran ic_lp_a avg icell from=3.1u to=3.2u > /dev/null
-meas tran ic_lp avg icell from=3.5u to=3.6u > /dev/null
+meas tran i_cell_lp_early avg i_cell from=3.1u to=3.2u > /dev/null
+meas tran i_cell_lp avg i_cell from=3.5u to=3.6u > /dev/null
 meas tran vdd_lp avg v(vdd) from=3.5u to=3.6u > /dev/null
-meas tran viref_lp avg v(iref) from=3.5u to=3.6u > /dev/null
+meas tran v_iref_lp avg v(iref) from=3.5u to=3.6u > /dev/null
 meas tran vg_lp avg v(vg) from=3.5u to=3.6u > /dev/null
 meas tran vcas_lp avg v(vcas) from=3.5u to=3.6u > /dev/null
-meas tran xa_lp avg v(xload1.xa) from=3.5u to=3.6u > /dev/null
-meas tran xb_lp avg v(xload1.xb) from=3.5u to=3.6u > /dev/null
-meas tran d_lp avg v(d1) from=3.5u to=3.6u > /dev/null
-meas tran csv_lp avg csvsat from=3.5u to=3.6u > /dev/null
-meas tran cgv_lp avg cgvsat from=3.5u to=3.6u > /dev/null
-meas tran repv_lp avg repvsat from=3.5u to=3.6u > /dev/null
-meas tran ib_lp avg ibias from=3.5u to=3.6u > /dev/null
-meas tran it_lp avg itotal from=3.5u to=3.6u > /dev/null
+meas tran v_xa_lp avg v(xload1.xa) from=3.5u to=3.6u > /dev/null
+meas tran v_xb_lp avg v(xload1.xb) from=3.5u to=3.6u > /dev/null
+meas tran v_d_lp avg v(d1) from=3.5u to=3.6u > /dev/null
+meas tran cs_vsat_lp avg cs_vsat from=3.5u to=3.6u > /dev/null
+meas tran cg_vsat_lp avg cg_vsat from=3.5u to=3.6u > /dev/null
+meas tran rep_vsat_lp avg rep_vsat from=3.5u to=3.6u > /dev/null
+meas tran i_bias_lp avg i_bias from=3.5u to=3.6u > /dev/null
+meas tran i_total_lp avg i_total from=3.5u to=3.6u > /dev/null
 
-let i_cell_hg_ma = 1e3*ic_hg
-let i_cell_lp_ma = 1e3*ic_lp
-let v_iref_v = viref_hg
-let v_iref_margin_v = min(vdd_hg - viref_hg, vdd_lp - viref_lp)
+let i_cell_hg_ma = 1e3*i_cell_hg
+let i_cell_lp_ma = 1e3*i_cell_lp
+let v_iref_v = v_iref_hg
+let v_iref_margin_v = min(vdd_hg - v_iref_hg, vdd_lp - v_iref_lp)
 let vg_hg_v = vg_hg
 let vg_lp_v = vg_lp
 let vcas_v = vcas_hg
 let vcas_lp_v = vcas_lp
-let cs_vds_hg_v = xa_hg
-let cg_vds_hg_v = d_hg - xb_hg
-let cs_vds_lp_v = xa_lp
-let cg_vds_lp_v = d_lp - xb_lp
-let cs_vsat_hg_v = csv_hg
-let cg_vsat_hg_v = cgv_hg
-let cs_vsat_lp_v = csv_lp
-let cg_vsat_lp_v = cgv_lp
-let rep_vsat_hg_v = repv_hg
-let rep_vsat_lp_v = repv_lp
-let i_bias_ua = 1e6*ib_hg
-let i_bias_lp_ua = 1e6*ib_lp
-let p_hg_mw = 1e3*vdd_hg*it_hg
-let p_lp_mw = 1e3*vdd_lp*it_lp
-let settle_hg_pct = 100*(ic_hg - ic_hg_a)/ic_hg
-let settle_lp_pct = 100*(ic_lp - ic_lp_a)/ic_lp
+let cs_vds_hg_v = v_xa_hg
+let cg_vds_hg_v = v_d_hg - v_xb_hg
+let cs_vds_lp_v = v_xa_lp
+let cg_vds_lp_v = v_d_lp - v_xb_lp
+let cs_vsat_hg_v = cs_vsat_hg
+let cg_vsat_hg_v = cg_vsat_hg
+let cs_vsat_lp_v = cs_vsat_lp
+let cg_vsat_lp_v = cg_vsat_lp
+let rep_vsat_hg_v = rep_vsat_hg
+let rep_vsat_lp_v = rep_vsat_lp
+let i_bias_ua = 1e6*i_bias_hg
+let i_bias_lp_ua = 1e6*i_bias_lp
+let p_hg_mw = 1e3*vdd_hg*i_total_hg
+let p_lp_mw = 1e3*vdd_lp*i_total_lp
+let settle_hg_pct = 100*(i_cell_hg - i_cell_hg_early)/i_cell_hg
+let settle_lp_pct = 100*(i_cell_lp - i_cell_lp_early)/i_cell_lp
 print i_cell_hg_ma i_cell_lp_ma v_iref_v v_iref_margin_v vg_hg_v vg_lp_v vcas_v vcas_lp_v
 print cs_vds_hg_v cg_vds_hg_v cs_vds_lp_v cg_vds_lp_v
 print cs_vsat_hg_v cg_vsat_hg_v cs_vsat_lp_v cg_vsat_lp_v rep_vsat_hg_v rep_vsat_lp_v

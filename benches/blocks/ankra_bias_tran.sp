@@ -1,4 +1,4 @@
-* ankra_bias power-up, MODE and EN sequence in both modes (block bench ankra_bias_tran)
+* ankra_bias power-up, MODE and EN sequence in both modes
 
 * CORNER
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
@@ -9,16 +9,16 @@
 
 * TIMELINE
 * EN goes off and on twice, from high gain and then from low power.
-.param tmf=2.0u
-.param tmr=3.2u
-.param tef=4.4u
-.param ter=5.9u
-.param tmf2=7.4u
-.param tef2=8.6u
-.param ter2=10.1u
-.param tend=11.6u
-.param tr=100p
-.csparam tend={tend} tmf={tmf} tmr={tmr} tmf2={tmf2} tef={tef} ter={ter} tef2={tef2} ter2={ter2} tr={tr}
+.param t_mode_fall=2.0u
+.param t_mode_rise=3.2u
+.param t_enable_fall=4.4u
+.param t_enable_rise=5.9u
+.param t_mode_fall2=7.4u
+.param t_enable_fall2=8.6u
+.param t_enable_rise2=10.1u
+.param t_stop=11.6u
+.param t_edge=100p
+.csparam t_stop={t_stop} t_mode_fall={t_mode_fall} t_mode_rise={t_mode_rise} t_mode_fall2={t_mode_fall2} t_enable_fall={t_enable_fall} t_enable_rise={t_enable_rise} t_enable_fall2={t_enable_fall2} t_enable_rise2={t_enable_rise2} t_edge={t_edge}
 
 .include ../../../spice/ankra_ind.spice
 .include ../../../build/ankra_cell.spice
@@ -33,11 +33,11 @@ xlc xa xb ankra_ind L=0.6n
 
 * SUPPLY AND PINS
 vsup vdd 0 pwl(0 0 1n {vdd})
-ven en_src 0 pwl(0 0 1n {vdd} {tef} {vdd} {tef+tr} 0 {ter} 0 {ter+tr} {vdd}
-+ {tef2} {vdd} {tef2+tr} 0 {ter2} 0 {ter2+tr} {vdd})
+ven en_src 0 pwl(0 0 1n {vdd} {t_enable_fall} {vdd} {t_enable_fall+t_edge} 0 {t_enable_rise} 0 {t_enable_rise+t_edge} {vdd}
++ {t_enable_fall2} {vdd} {t_enable_fall2+t_edge} 0 {t_enable_rise2} 0 {t_enable_rise2+t_edge} {vdd})
 ren en_src en 1k
-vmode mode_src 0 pwl(0 0 1n {vdd} {tmf} {vdd} {tmf+tr} 0 {tmr} 0 {tmr+tr} {vdd}
-+ {tmf2} {vdd} {tmf2+tr} 0)
+vmode mode_src 0 pwl(0 0 1n {vdd} {t_mode_fall} {vdd} {t_mode_fall+t_edge} 0 {t_mode_rise} 0 {t_mode_rise+t_edge} {vdd}
++ {t_mode_fall2} {vdd} {t_mode_fall2+t_edge} 0)
 rmode mode_src mode 1k
 
 * REFERENCE
@@ -71,107 +71,106 @@ xload3 d3 vg vcas 0 stack
 
 .control
 set num_threads=1
-tran 1n $&tend 0 2n
+tran 1n $&t_stop 0 2n
 
-let icell = (i(vam_d1) + i(vam_d2) + i(vam_d3))/3
-let ibias = i(vam_vdd) + i(vam_iref)
-let ten = tef + tr/2
-let ten2 = tef2 + tr/2
-let tup = ter + tr/2
-let tup2 = ter2 + tr/2
+let i_cell = (i(vam_d1) + i(vam_d2) + i(vam_d3))/3
+let i_bias = i(vam_vdd) + i(vam_iref)
+let en_fall = t_enable_fall + t_edge/2
+let en_fall2 = t_enable_fall2 + t_edge/2
+let en_rise = t_enable_rise + t_edge/2
+let en_rise2 = t_enable_rise2 + t_edge/2
 
 * POWER-UP AND MODE
-meas tran ic_up avg icell from=1.9u to=2.0u > /dev/null
-let lo = 0.99*ic_up
-meas tran t_up when icell=$&lo rise=1 > /dev/null
-meas tran ic_lp avg icell from=3.1u to=3.2u > /dev/null
-meas tran ic_back avg icell from=4.3u to=4.4u > /dev/null
+meas tran i_cell_up avg i_cell from=1.9u to=2.0u > /dev/null
+let i_threshold = 0.99*i_cell_up
+meas tran t_up when i_cell=$&i_threshold rise=1 > /dev/null
+meas tran i_cell_lp avg i_cell from=3.1u to=3.2u > /dev/null
+meas tran i_cell_back avg i_cell from=4.3u to=4.4u > /dev/null
 
 * EN FALLS FROM HIGH GAIN
-meas tran vg0 avg v(vg) from=4.3u to=4.4u > /dev/null
-meas tran vcas0 avg v(vcas) from=4.3u to=4.4u > /dev/null
-let vg_e = vg0*exp(-1)
-let vg_h = vg0/2
-let vcas_h = vcas0/2
-meas tran t_vg_e when v(vg)=$&vg_e fall=1 from=$&tef > /dev/null
-meas tran t_vg_h when v(vg)=$&vg_h fall=1 from=$&tef > /dev/null
-meas tran t_vcas_h when v(vcas)=$&vcas_h fall=1 from=$&tef > /dev/null
-meas tran ioff avg ibias from=5.7u to=5.9u > /dev/null
-meas tran ic1_off avg i(vam_d1) from=5.7u to=5.9u > /dev/null
-meas tran ic2_off avg i(vam_d2) from=5.7u to=5.9u > /dev/null
-meas tran ic3_off avg i(vam_d3) from=5.7u to=5.9u > /dev/null
+meas tran vg_on avg v(vg) from=4.3u to=4.4u > /dev/null
+meas tran vcas_on avg v(vcas) from=4.3u to=4.4u > /dev/null
+let vg_tau = vg_on*exp(-1)
+let vg_half = vg_on/2
+let vcas_half = vcas_on/2
+meas tran t_vg_tau when v(vg)=$&vg_tau fall=1 from=$&t_enable_fall > /dev/null
+meas tran t_vg_half when v(vg)=$&vg_half fall=1 from=$&t_enable_fall > /dev/null
+meas tran t_vcas_half when v(vcas)=$&vcas_half fall=1 from=$&t_enable_fall > /dev/null
+meas tran i_off avg i_bias from=5.7u to=5.9u > /dev/null
+meas tran i_cell1_off avg i(vam_d1) from=5.7u to=5.9u > /dev/null
+meas tran i_cell2_off avg i(vam_d2) from=5.7u to=5.9u > /dev/null
+meas tran i_cell3_off avg i(vam_d3) from=5.7u to=5.9u > /dev/null
 meas tran vg_off avg v(vg) from=5.7u to=5.9u > /dev/null
 meas tran vcas_off avg v(vcas) from=5.7u to=5.9u > /dev/null
 
 * EN RISES IN HIGH GAIN
-meas tran ic_ret avg icell from=7.3u to=7.4u > /dev/null
-let lo = 0.99*ic_ret
-meas tran t_on when icell=$&lo rise=1 from=$&ter > /dev/null
+meas tran i_cell_return avg i_cell from=7.3u to=7.4u > /dev/null
+let i_threshold = 0.99*i_cell_return
+meas tran t_on when i_cell=$&i_threshold rise=1 from=$&t_enable_rise > /dev/null
 
 * EN FALLS AND RISES IN LOW POWER
-meas tran ioff_lp avg ibias from=9.9u to=10.1u > /dev/null
-meas tran ic1_off_lp avg i(vam_d1) from=9.9u to=10.1u > /dev/null
-meas tran ic_ret_lp avg icell from=11.5u to=11.6u > /dev/null
+meas tran i_off_lp avg i_bias from=9.9u to=10.1u > /dev/null
+meas tran i_cell1_off_lp avg i(vam_d1) from=9.9u to=10.1u > /dev/null
+meas tran i_cell_return_lp avg i_cell from=11.5u to=11.6u > /dev/null
 
 * NODE EXTREMES
-* vmax over the whole run, vmin in the 1.5 us after each EN edge and in the
-* 1.2 us after each MODE edge, over every saved net; off_rail_mv is the
-* largest distance of a block net from its nearer rail while EN is low, in
-* either mode.
+* vmin is read for 1.5 us after each EN edge and 1.2 us after each MODE
+* edge. off_rail_mv is the largest distance of a block net from its nearer
+* rail while EN is low.
 meas tran vdd_on avg v(vdd) from=5.7u to=5.9u > /dev/null
 let vmax = -10
 let vmin_fall = 10
 let vmin_rise = 10
 let vmin_mode = 10
-let tf1 = ten + 1.5e-6
-let tf2 = ten2 + 1.5e-6
-let tr1 = tup + 1.5e-6
-let tr2 = tup2 + 1.5e-6
-let tm1 = tmf + tr/2
-let tm2 = tmr + tr/2
-let tm3 = tmf2 + tr/2
-let tm1e = tm1 + 1.2e-6
-let tm2e = tm2 + 1.2e-6
-let tm3e = tm3 + 1.2e-6
-foreach nd vdd vdd_ip pref iref_src iref en_src en mode_src mode vg vcas dl d1 d2 d3 xbias.en_b xbias.mode_b xbias.nref xbias.nref_s xbias.nturn_s xbias.pbias xbias.pcas xbias.pcas_hg xbias.p_in xbias.p_lp xbias.p_hg xbias.nrep xbias.vg_int xbias.x_rep xbias.vcas_int xbias.vcas_mid xbias.rx_mid xload1.g xload1.xa xload1.xb xload1.xcell.vcas_loc xload2.g xload2.xa xload2.xb xload2.xcell.vcas_loc xload3.g xload3.xa xload3.xb xload3.xcell.vcas_loc
-  let vn = vecmax(v($nd))
-  if vn > vmax
-    let vmax = vn
+let fall_end1 = en_fall + 1.5e-6
+let fall_end2 = en_fall2 + 1.5e-6
+let rise_end1 = en_rise + 1.5e-6
+let rise_end2 = en_rise2 + 1.5e-6
+let mode_edge1 = t_mode_fall + t_edge/2
+let mode_edge2 = t_mode_rise + t_edge/2
+let mode_edge3 = t_mode_fall2 + t_edge/2
+let mode_end1 = mode_edge1 + 1.2e-6
+let mode_end2 = mode_edge2 + 1.2e-6
+let mode_end3 = mode_edge3 + 1.2e-6
+foreach net vdd vdd_ip pref iref_src iref en_src en mode_src mode vg vcas dl d1 d2 d3 xbias.en_b xbias.mode_b xbias.nref xbias.nref_s xbias.nturn_s xbias.pbias xbias.pcas xbias.pcas_hg xbias.p_in xbias.p_lp xbias.p_hg xbias.nrep xbias.vg_int xbias.x_rep xbias.vcas_int xbias.vcas_mid xbias.rx_mid xload1.g xload1.xa xload1.xb xload1.xcell.vcas_loc xload2.g xload2.xa xload2.xb xload2.xcell.vcas_loc xload3.g xload3.xa xload3.xb xload3.xcell.vcas_loc
+  let v_peak = vecmax(v($net))
+  if v_peak > vmax
+    let vmax = v_peak
   end
-  meas tran m1 min v($nd) from=$&ten to=$&tf1 > /dev/null
-  meas tran m2 min v($nd) from=$&ten2 to=$&tf2 > /dev/null
-  meas tran m3 min v($nd) from=$&tup to=$&tr1 > /dev/null
-  meas tran m4 min v($nd) from=$&tup2 to=$&tr2 > /dev/null
+  meas tran m1 min v($net) from=$&en_fall to=$&fall_end1 > /dev/null
+  meas tran m2 min v($net) from=$&en_fall2 to=$&fall_end2 > /dev/null
+  meas tran m3 min v($net) from=$&en_rise to=$&rise_end1 > /dev/null
+  meas tran m4 min v($net) from=$&en_rise2 to=$&rise_end2 > /dev/null
   let vmin_fall = min(vmin_fall, min(m1, m2))
   let vmin_rise = min(vmin_rise, min(m3, m4))
-  meas tran m5 min v($nd) from=$&tm1 to=$&tm1e > /dev/null
-  meas tran m6 min v($nd) from=$&tm2 to=$&tm2e > /dev/null
-  meas tran m7 min v($nd) from=$&tm3 to=$&tm3e > /dev/null
+  meas tran m5 min v($net) from=$&mode_edge1 to=$&mode_end1 > /dev/null
+  meas tran m6 min v($net) from=$&mode_edge2 to=$&mode_end2 > /dev/null
+  meas tran m7 min v($net) from=$&mode_edge3 to=$&mode_end3 > /dev/null
   let vmin_mode = min(vmin_mode, min(m5, min(m6, m7)))
 end
 let rail = 0
-foreach nd iref vg vcas xbias.en_b xbias.mode_b xbias.nref xbias.nref_s xbias.nturn_s xbias.pbias xbias.pcas xbias.pcas_hg xbias.p_in xbias.p_lp xbias.p_hg xbias.nrep xbias.vg_int xbias.x_rep xbias.vcas_int xbias.vcas_mid xbias.rx_mid
-  meas tran a1 avg v($nd) from=5.7u to=5.9u > /dev/null
-  meas tran a2 avg v($nd) from=9.9u to=10.1u > /dev/null
+foreach net iref vg vcas xbias.en_b xbias.mode_b xbias.nref xbias.nref_s xbias.nturn_s xbias.pbias xbias.pcas xbias.pcas_hg xbias.p_in xbias.p_lp xbias.p_hg xbias.nrep xbias.vg_int xbias.x_rep xbias.vcas_int xbias.vcas_mid xbias.rx_mid
+  meas tran a1 avg v($net) from=5.7u to=5.9u > /dev/null
+  meas tran a2 avg v($net) from=9.9u to=10.1u > /dev/null
   let rail = max(rail, max(min(abs(a1), abs(vdd_on - a1)), min(abs(a2), abs(vdd_on - a2))))
 end
 meas tran xa_off avg v(xload1.xa) from=5.7u to=5.9u > /dev/null
 
-let i_cell_up_ma = 1e3*ic_up
+let i_cell_up_ma = 1e3*i_cell_up
 let t_up_ns = 1e9*t_up
-let i_cell_lp_tran_ma = 1e3*ic_lp
-let i_cell_hg_back_ma = 1e3*ic_back
-let tau_vg_ns = 1e9*(t_vg_e - ten)
-let t_vcas_after_vg_ns = 1e9*(t_vcas_h - t_vg_h)
-let i_off_ua = 1e6*ioff
-let i_cell_off_ua = 1e6*max(ic1_off, max(ic2_off, ic3_off))
+let i_cell_lp_tran_ma = 1e3*i_cell_lp
+let i_cell_hg_back_ma = 1e3*i_cell_back
+let tau_vg_ns = 1e9*(t_vg_tau - en_fall)
+let t_vcas_after_vg_ns = 1e9*(t_vcas_half - t_vg_half)
+let i_off_ua = 1e6*i_off
+let i_cell_off_ua = 1e6*max(i_cell1_off, max(i_cell2_off, i_cell3_off))
 let vg_off_mv = 1e3*vg_off
 let vcas_off_mv = 1e3*vcas_off
-let i_cell_return_ma = 1e3*ic_ret
-let t_on_ns = 1e9*(t_on - tup)
-let i_off_lp_ua = 1e6*ioff_lp
-let i_cell_off_lp_ua = 1e6*ic1_off_lp
-let i_cell_return_lp_ma = 1e3*ic_ret_lp
+let i_cell_return_ma = 1e3*i_cell_return
+let t_on_ns = 1e9*(t_on - en_rise)
+let i_off_lp_ua = 1e6*i_off_lp
+let i_cell_off_lp_ua = 1e6*i_cell1_off_lp
+let i_cell_return_lp_ma = 1e3*i_cell_return_lp
 let vmax_v = vmax
 let vmin_fall_v = vmin_fall
 let vmin_rise_v = vmin_rise

@@ -1,0 +1,4 @@
+* ANKRA noise figure, high-gain mode
+.param mode=1
+.include benches/nf.sp
+.end

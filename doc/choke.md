@@ -14,30 +14,29 @@ still hold.
 choke's line, on the extracted core (both cells drawn, fingers joined),
 sp_hg and sp_lp at the five corners without mismatch, then 12 mismatch
 samples of each at ss_hot, judged as mean less three sigma (the project's
-rows s21_hg_mc_ss and s21_lp_mc_ss). Run on the commit that adds this note,
-7.4 minutes. Worst over the corners:
+rows s21_hg_mc_ss and s21_lp_mc_ss). Run on the commit that adds the rppd
+terminations and L_C = 0.42 nH, 8.4 minutes. Worst over the corners:
 
-| CP | S21 least HG / LP (7 / 3 dB) | ss_hot, mean - 3 sigma HG / LP (7 / 3 dB) | S11 most | S22 most | K least |
-|---|---|---|---|---|---|
-| 40 fF | 8.39 / 3.79 dB | 8.02 / 3.11 dB | -13.6 dB | -12.7 dB | 1.83 |
-| 100 fF | 8.32 / 3.73 dB | 7.95 / 3.04 dB | -13.6 dB | -12.7 dB | 1.85 |
-| 160 fF | 8.24 / 3.69 dB | 7.87 / 3.003 dB | -13.5 dB | -12.6 dB | 1.86 |
-| 220 fF | 8.15 / 3.68 dB | 7.78 / **2.988 dB** | -13.5 dB | -12.4 dB | 1.87 |
-| 280 fF | 8.06 / 3.69 dB | 7.70 / 3.000 dB | -13.5 dB | -12.2 dB | 1.88 |
-| 340 fF | 7.97 / 3.72 dB | 7.60 / 3.03 dB | -13.5 dB | -11.9 dB | 1.88 |
+| CP | S21 least HG / LP (7 / 3 dB) | ss_hot, mean - 3 sigma HG / LP (7 / 3 dB) | S11 most | S22 most | K least | ripple HG / LP (1 dB, stretch) |
+|---|---|---|---|---|---|---|
+| 40 fF | 8.76 / 4.01 dB | 8.38 / 3.32 dB | -17.1 dB | -16.0 dB | 1.90 | 1.00 / 0.79 dB |
+| 100 fF | 8.66 / 3.95 dB | 8.29 / 3.26 dB | -17.1 dB | -16.3 dB | 1.92 | 0.98 / 0.76 dB |
+| 160 fF | 8.57 / 3.90 dB | 8.20 / 3.21 dB | -17.1 dB | -16.3 dB | 1.93 | 0.98 / 0.77 dB |
+| 220 fF | 8.48 / 3.87 dB | 8.11 / 3.18 dB | -17.1 dB | -16.1 dB | 1.95 | **1.03** / 0.79 dB |
+| 280 fF | 8.39 / 3.87 dB | 8.02 / 3.17 dB | -17.1 dB | -15.5 dB | 1.97 | **1.13** / 0.84 dB |
+| 340 fF | 8.31 / 3.86 dB | 7.94 / 3.18 dB | -17.1 dB | -14.7 dB | 1.98 | **1.24** / 0.89 dB |
 
-Every least S21 is at ss_hot, every S11, S22 and K at ff_cold. The binding
-figure is S21 in low power at ss_hot with mismatch, which fails at 220 fF
-and is not monotonic in CP (the choke's resonance moves through the band's
-low edge, where the low-power S21 is least).
+Every least S21 is at ss_hot. The binding rows hold at every swept value;
+the tightest is S21 in low power at ss_hot with mismatch (3.17 dB at
+280 fF). The high-gain flatness stretch row passes 1 dB from 220 fF.
 
 ## Condition for the datasheet
 
 The choke between VDD and the drain line's back end: L = 13 nH (Q about 10
 at 10 GHz, as the project's inductor model), and a winding capacitance of at
-most 160 fF, the largest swept value up to which every row holds at every
-corner with mismatch at 3 sigma. The margin there is 0.003 dB, on the
-low-power mismatch row. Without mismatch every row holds to 340 fF.
+most 160 fF, the largest swept value up to which every row, the flatness
+stretch rows included, holds at every corner with mismatch at 3 sigma. The
+binding rows alone hold up to 340 fF, the largest value swept.
 
 Not covered: the noise figure and the transient (the choke sits on the
 drain line, away from the gate line; nf_hg and tran were not run with it).

@@ -265,3 +265,60 @@ signed off (build/merged/CELL.spice).
 42. **`make crossings` stopped on a missed row.** signoff sim exits 1 when a
     row is missed; the target took that for a failed run. Fix: only a bench
     that leaves no figure fails the target.
+
+### Model
+
+43. **The model read 0.21 dB high in high gain and 0.16 dB in low power
+    at 5 GHz (0.51 dB over the band)** with a unilateral cell (Y11, Y21,
+    Y22 from the block run). Cause: the cascode's reverse transfer (Y12,
+    about 12.5 fF of feedback) loads the gate line with the drain line's
+    voltage. Fix: Y12 in the cell (g_fb, c_fb) and a nodal solve of the two
+    lines in place of the chain formula; 0.004 dB at 5 GHz, 0.16 dB over
+    the band (tt, extracted).
+44. **Icarus ran the model into a segmentation fault.** A task's output
+    argument written straight into an array element with a loop index
+    (`c_div(..., vr[r], vi[r])`) crashes vvp 13. Fix: outputs into
+    scalars, then copied. Also, a string parameter passed down from a
+    parameter of the bench fails to bind, and an untyped one shorter than
+    its default crashes: the parameter file comes by `+ankra_params=FILE`.
+45. **The model's wake-up read 488 ns against 747 ns in tran (tt).** The
+    first cut took it from the cell current settling to within 7 %. Two
+    causes: the gain follows the CS units' gm (with VCAS), not the
+    current, and C_IN and the gate pads hang on VG through R_G, so the
+    bias charges 31 pF, not C_VG's 20 pF. Fix: the wake deck carries C_IN
+    to the source and the pads, and reads the CS unit's gm: 721 ns. 5 GHz
+    bursts gave no usable gain: without a step cap ngspice took 22 points
+    in 4 ns, and with a 10 ps cap the run would have taken 15 minutes.
+46. **The model's IIP3 read 5.7 dBm in high gain and 16.2 dBm in low
+    power; the transistor two-tone run (-20 dBm a tone, tt) gives 3.85
+    and 4.76 dBm.** Causes: a real cubic sees only AM-AM, while the
+    cascode's AM-PM (-1.6 degrees at -11 dBm) makes most of the
+    third-order product; a fit over every tone within 1 dB leans on the
+    fifth-order region; and in low power the gain expands by 0.42 dB and
+    comes back at -2 dBm, so a fit window that skips out and back takes in
+    the top tone. Fix: a complex k3 fitted over the tones up to the first
+    one 0.2 dB off the small-signal gain: 4.06 and 4.44 dBm (model, tt).
+
+### Terminations
+
+47. **Flatness and the low-power budget, three more attempts (sp_hg and
+    sp_lp at the five corners, extracted).** The ripple at ff_cold and
+    ss_cold, and the least low-power S21 at ss_hot, came from the
+    terminations: rsil moves +0.33 %/K (36.4, 42.6 and 50.3 ohm at -20, 27
+    and 85 C for the 43 ohm part), so the lines are mismatched at both
+    ends of the temperature range.
+    - Attempt 1, 1 ohm in series with each L_C (damping its peak): high
+      gain ripple 1.08 dB at ff_cold, low power 1.21 dB, least low-power
+      S21 at ss_hot 3.65 dB. Worse; not kept.
+    - Attempt 2, both terminations in rppd (164.3, 164.3 and 163.8 ohm for
+      a 2u/1u part at -20, 27 and 85 C), 43 ohm (w=10u l=1.39u), L_C
+      0.45 nH: least low-power S21 at ss_hot 4.11 dB, S11 and S22 at most
+      -16.8 dB, but high-gain ripple 1.11 dB at ss_cold.
+    - Attempt 3, rppd terminations with L_C 0.40, 0.42, 0.45 and 0.50 nH
+      and 40, 43, 45 and 46 ohm: 0.40 nH gives ripple 0.93 and 0.82 dB but
+      3.94 dB at ss_hot; 0.42 nH and 43 ohm gives ripple at most 0.998 dB
+      (high gain, ss_cold) and 0.79 dB (low power, ff_hot) and 4.01 dB at
+      ss_hot. Kept.
+    The flatness stretch rows and the 4.0 dB low-power budget are now met
+    at the five corners, by 0.002 and 0.011 dB. The plan's 0.8 dB flatness
+    budget is still missed (0.998 dB) and stays pending.

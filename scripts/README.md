@@ -1,15 +1,13 @@
 # scripts
 
-Measurement scripts of ANKRA. Each is plain Tcl (`tclsh`, no package
-beyond the core). sparam.tcl, nf.tcl, vmax.tcl and wake.tcl are run by
-signoff as a bench's `post` command from the project root, with
-`SIGNOFF_DIR` (the run's folder, where the deck's `wrdata` and raw files
-land) and `SIGNOFF_TEMP` (the corner's temperature, Celsius) set; netcaps.tcl
-serves the command bench nf_hg_drawn, and crossings.tcl is `make crossings`.
-Each prints its figures as `name = number` lines on stdout, one a line (vmax.tcl
-adds a line naming each extreme's node). The benches and the names of the
-locked rows are in the ANKRA architecture, "Benches: the names that the
-locked rows use".
+The measurement scripts are plain Tcl (`tclsh`, no package beyond the
+core). signoff runs sparam.tcl, nf.tcl, vmax.tcl and wake.tcl as a bench's
+`post` command from the project root, with `SIGNOFF_DIR` (the run's folder,
+where the deck's `wrdata` and raw files land) and `SIGNOFF_TEMP` (the
+corner's temperature in Celsius) set. netcaps.tcl serves the command bench
+nf_hg_drawn, and crossings.tcl is `make crossings`. Each prints its figures
+as `name = number` lines on stdout (vmax.tcl adds a line naming each
+extreme's node).
 
 On any fault a script prints one line on stderr, `SCRIPT: WHERE: WHAT`
 (WHERE is the file, or the option at fault), prints no figure, and exits 1.
@@ -59,10 +57,10 @@ positive or not above the one before (`frequencies not rising`); a band or
 undefined); an S-parameter of exactly 0 where its dB is needed; a -band or
 -kband that is not two numbers with 0 < LO < HI; an unknown argument.
 
-Note: `sp dec 200 100Meg 20G` puts its last point at
+Note that `sp dec 200 100Meg 20G` puts its last point at
 1e8 * 10^(460/200) = 19.95 GHz, so the default K band (to 20 GHz) is not
-covered and the script refuses it (case sparam-bench-sweep-short). A deck
-that needs K to 20 GHz sweeps past it, e.g. to 21 GHz (last point 20.9 GHz).
+covered and the script refuses it (case sparam-sweep-short). The bench
+sweeps to 20.2 GHz, whose last point is 20.18 GHz (case sparam-bench-sweep).
 
 ## nf.tcl
 
@@ -79,8 +77,7 @@ Reads the file that a noise deck writes after `noise v(out) vsrc dec ...`
 `frequency inoise_spectrum onoise_spectrum`, then rows `f inoise onoise` in
 V/sqrt(Hz), inoise referred to the source EMF.
 
-Noise figure, IEEE, with the source at T0 = 290 K (ANKRA architecture,
-"Benches: the names that the locked rows use"):
+Noise figure, IEEE, with the source at T0 = 290 K:
 
     F = 1 + (inoise^2 - 4 k T Rs) / (4 k T0 Rs)
 
@@ -88,8 +85,7 @@ T the simulation temperature in kelvin (CELSIUS + 273.15), Rs the -rs
 value, k = 1.380649e-23 J/K. The deck's source resistor makes 4kT Rs at T;
 the formula removes it and puts the IEEE source's 4kT0 Rs in its place. The
 deck must make the load and fixture resistors noiseless (`noisy=0`), or
-their noise is booked as the amplifier's (ANKRA design review of the plan,
-R6).
+their noise is booked as the amplifier's.
 
 Prints nf_max_db and nf_min_db (10 log10 F, largest and least over -band:
 both edges and every grid point inside) and nf_5g_db (at -at). Between grid

@@ -61,7 +61,8 @@ used by these cases).
 | sparam-series-c | series 1 pF: S21 rises, so s21_min_db from 3.1 GHz; s11_max_db, s22_max_db from 3.1 GHz; s21_5g_db |
 | sparam-tee-rcr | T 25 ohm / shunt 10 pF / 150 ohm: K = 1 + 2 R1 R2 / X^2 least at 0.1 GHz, \|D\| largest at 0.1 GHz, S11 and S22 largest at 3.1 GHz |
 | sparam-tee-rlr | T 25 ohm / shunt 1 nH / 150 ohm: K least and \|D\| largest at 20 GHz, S11 and S22 largest at 7 GHz |
-| sparam-bench-sweep-short | the S-parameter bench's sweep `sp dec 200 100Meg 20G` ends at 19.95 GHz, so K to 20 GHz is refused as not covered |
+| sparam-sweep-short | a sweep `sp dec 200 100Meg 20G` ends at 19.95 GHz, so K to 20 GHz is refused as not covered |
+| sparam-bench-sweep | the bench's sweep to 20.2 GHz covers the K band: the 6 dB pad reads K = 2.125 |
 
 A series element alone (L, C, or R + L) always gives K = 1 exactly, whatever
 its value, so these cases take K from the two T networks, where K is finite,
@@ -95,7 +96,7 @@ on stderr that names the file (or option) and the fault.
 
 | case | checks |
 |---|---|
-| nf-pad6-quiet | matched 6 dB pad at 290 K, noiseless load: NF = 6.0206 dB to 0.001 dB (design review R6 asks 6.02 +- 0.02) |
+| nf-pad6-quiet | matched 6 dB pad at 290 K, noiseless load: NF = 6.0206 dB to 0.001 dB |
 | nf-pad6-noisy-load | the same pad with a noisy 50 ohm load: F = 8, 9.0309 dB |
 | nf-pad6-quiet-27c | the quiet pad at 27 C: F = 1 + 3 T/T0, 6.1331 dB |
 | nf-through-85c | source into a noiseless load at 85 C: 0 dB (T0 in place of T reads 0.92 dB) |
@@ -124,7 +125,7 @@ on stderr that names the file (or option) and the fault.
 
 | case | checks |
 |---|---|
-| inductor-q | spice/ankra_ind.spice alone at 10 GHz for 0.5, 1.6 and 15 nH: Q = Im Z/Re Z = 10 +- 0.2 (ANKRA architecture, "Inductor model"), and Q, Im Z and Re Z against the hand values (Q = 9.99510) to 1e-4 |
+| inductor-q | spice/ankra_ind.spice alone at 10 GHz for 0.5, 1.6 and 15 nH: Q = Im Z/Re Z = 10 +- 0.2, and Q, Im Z and Re Z against the hand values (Q = 9.99510) to 1e-4 |
 
 ### vmax.test: vmax.tcl on ngspice runs (decks vmax_*.sp, vmin_*.sp) and damaged raw files
 
