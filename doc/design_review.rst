@@ -31,7 +31,7 @@ are from the CI run recorded in the README unless a run is named.
        3 dB row.
      - high
      - Low power at 2.1 mA a cell, the replica's current switched by MODE.
-     - sp_lp at every corner (CI): least S21 3.79 dB at ss_hot; tran:
+     - sp_lp at every corner (CI): least S21 4.01 dB at ss_hot; tran:
        2.09 mA a cell at tt.
    * - R3
      - The kit's rfmode gate resistance is 40 ohm an instance; one device a
@@ -40,22 +40,22 @@ are from the CI run recorded in the README unless a run is named.
      - Ten instances a CS and a CG; the extracted fingers are joined back
        into those ten instances, so the simulated core carries the drawn
        gate resistance (see R12).
-     - nf_hg at every corner (CI): most 4.80 dB (ss_hot); nf_hg_drawn, the
-       schematic cell with the drawn wiring, reads the same 4.80 dB.
+     - nf_hg at every corner (CI): most 4.72 dB (ss_hot); nf_hg_drawn, the
+       schematic cell with the drawn wiring, reads the same 4.72 dB.
    * - R4
      - Constant-k end half-sections near cutoff: S11 about -9.8 dB and S22
        about -9.3 dB at 7 GHz.
      - medium
      - m-derived (m = 0.6) ends on both lines, with C_L, the DC-block
        plates and the choke's winding counted in the end shunt C.
-     - sp_hg, sp_lp (CI): S11 most -13.6 dB, S22 most -12.7 dB (ff_cold);
-       -20.0 and -20.1 dB at tt in high gain.
+     - sp_hg, sp_lp (CI): S11 most -17.1 dB (ff_hot), S22 most -16.0 dB
+       (ff_cold); -20.7 and -20.2 dB at tt in high gain.
    * - R5
      - A choke sized for 60 mV drop (5.7 nH) reflects at the back
        termination: S22 -7.3 dB at ss_hot, +-1 dB of low-band ripple.
      - medium
      - L_CH = 13 nH; its 0.17 V drop paid for by the low-voltage mirror.
-     - sp_hg, sp_lp (CI): S22 at most -12.7 dB at every corner.
+     - sp_hg, sp_lp (CI): S22 at most -16.0 dB at every corner.
    * - R6
      - .noise counts the 50 ohm load: +0.19 dB at tt, +0.29 dB at ss_hot.
      - medium
@@ -69,8 +69,7 @@ are from the CI run recorded in the README unless a run is named.
      - medium
      - Stress tone in both modes, EN falls from high gain with the tone on,
        MODE and EN rise with VDD up; VG falls first through Rvg into C_VG.
-     - tran (CI): vmax_v at most 1.595 V (ff_cold, the choke model's inner
-       node at power-up); ankra_bias_tran: tau_vg 92 to 145 ns, VCAS falls
+     - tran (CI): vmax_v at most 1.579 V (ff_hot); ankra_bias_tran: tau_vg 92 to 145 ns, VCAS falls
        53 to 76 ns after VG.
    * - R8
      - "L_C bypassed" as a planted fault fails no row by a wide margin.
@@ -83,7 +82,7 @@ are from the CI run recorded in the README unless a run is named.
      - medium
      - Each cell's VCAS through its own rppd into a local cap_rfcmim;
        series L on the VG and VCAS wiring; K on 200 points a decade.
-     - sp_hg, sp_lp k_min (CI): least 1.83 (high gain, ff_cold), 3.56 (low
+     - sp_hg, sp_lp k_min (CI): least 1.90 (high gain, ff_cold), 3.77 (low
        power).
    * - R10
      - The model's planned parameters miss inductor loss, gate resistance
@@ -92,7 +91,7 @@ are from the CI run recorded in the README unless a run is named.
      - The model reads R_S and R_P per section, the cell's conductances and
        builds H(f) from image-impedance sections.
      - Rows model_s21_hg and model_s21_lp, bench model at every corner
-       (CI): at most @@ERR_WORST@@ at 5 GHz, @@BAND_WORST@@ over the band.
+       (CI): at most 0.023 dB at 5 GHz (ss_hot), 0.28 dB over the band.
        tests/model.test: three lossy sections against their hand-worked
        S21 (-0.86890 - j0.17947), and the same test fails with a section's
        C doubled or the inductor loss left out. Without the cell's reverse
@@ -106,7 +105,7 @@ are from the CI run recorded in the README unless a run is named.
        PMOS side by long-L mirrors of large gate area; rows for S21 at
        ss_hot (3 sigma) and for the cell current's spread.
      - CI rows cell_current_mc: sigma/mean 2.84 % at tt (limit 3 %);
-       s21_hg_mc_ss: mean less 3 sigma 8.02 dB; s21_lp_mc_ss: 3.11 dB.
+       s21_hg_mc_ss: mean less 3 sigma 8.38 dB; s21_lp_mc_ss: 3.32 dB.
    * - R12
      - Extraction splits each RF device into fingers, each with the kit's
        per-device gate resistance: the CS arrays fall from 4.6 to about
@@ -117,7 +116,7 @@ are from the CI run recorded in the README unless a run is named.
        scripts/merge_fingers.tcl, which gives CS and CG their drawn gate
        resistance from the kit's own model; no restored resistance. L_C
        tuned on that netlist in both modes.
-     - nf_hg_drawn (CI, every corner): 4.80 dB at ss_hot, equal to nf_hg to
+     - nf_hg_drawn (CI, every corner): 4.72 dB at ss_hot, equal to nf_hg to
        0.0001 dB; signoff checks the joined netlist against the schematic.
    * - R13
      - Capacitance-only extraction misses the bus resistance: 2 ohm more
@@ -133,10 +132,10 @@ are from the CI run recorded in the README unless a run is named.
      - high
      - 4.0 mA a cell (gm 42.7 mS at ss_hot), L_C and padding retuned,
        10 pF DC blocks, 43 ohm terminations.
-     - CI: S21 least 8.39 dB (high gain) and 3.79 dB (low power) at
-       ss_hot, NF 4.80 dB. The low-power budget (4.0 dB) and the 0.8 dB
-       flatness budget are missed after three attempts
-       (doc/failures.md, items 38 and 39).
+     - CI: S21 least 8.76 dB (high gain) and 4.01 dB (low power) at
+       ss_hot, NF 4.72 dB; the low-power budget (4.0 dB) is met with the
+       rppd terminations (doc/failures.md, item 47). The 0.8 dB flatness
+       budget is missed (0.998 dB at ss_cold), pending.
    * - R15
      - The choke's winding bound (280 fF) leaves no margin: 8 of 20
        mismatch samples under 7 dB at the bound.
@@ -163,8 +162,8 @@ are from the CI run recorded in the README unless a run is named.
      - VCAS raised in high gain (Rx, Rx2), headroom split between CS and
        CG.
      - tran prints cs_vdss_margin_v and cg_vdss_margin_v (CI): CS -0.026 V
-       at ss_cold and -0.022 V at ss_hot against the instantaneous vdss,
-       CG at least +0.023 V. Missed after three attempts, pending
+       at ss_cold and -0.008 V at ss_hot against the instantaneous vdss,
+       CG at least +0.028 V. Missed after three attempts, pending
        (doc/failures.md, item 28).
    * - R18
      - A replica widened by MODE with an NMOS multiplier reads 9.44 mW in
@@ -198,7 +197,7 @@ are from the CI run recorded in the README unless a run is named.
        return after EN.
      - medium
      - Rows power_lp, off_current and main_return.
-     - CI: 8.32 mW at tt; at most 2.06 uA (ff_hot); least 8.99 dB
+     - CI: 8.32 mW at tt; at most 2.06 uA (ff_hot); least 8.88 dB
        (ss_hot).
    * - Second review, case 2
      - "No resonance below 20 GHz" allows a choke of under 5 fF winding,
@@ -222,5 +221,5 @@ are from the CI run recorded in the README unless a run is named.
      - A complex cubic (AM-AM and AM-PM) fitted to the tones up to the
        first one 0.2 dB off the small-signal gain (doc/failures.md,
        item 46).
-     - iip3_hg (CI, stretch): @@IIP3_TT@@ dBm at tt; ``make twotone``:
-       3.85 and 4.76 dBm.
+     - iip3_hg (CI, stretch): 4.36 dBm at tt (4.55 dBm in low power);
+       ``make twotone``: 4.17 and 4.66 dBm.

@@ -71,6 +71,12 @@ test model-states-unknown {the states bench fails on an unknown output (planted 
     list [expr {[dict get $res code] != 0}] [regexp {FAIL at .*: output unknown} [dict get $res out]]
 } -result {1 1}
 
+# NOISE
+test model-noise {noise power from the noise figure within 10 %, repeated by its seed} -body {
+    set res [model_run model_noise model_noise_tb.sv [ankra::case model_tt.txt]]
+    list [dict get $res code] [regexp -line {^PASS$} [dict get $res out]]
+} -result {0 1}
+
 # PARAMETER FILE
 test model-params-none {no parameter file: a clear error} -body {
     set res [model_run model_none model_line_tb.sv [file join $ankra::buildtests no_such_params.txt]]

@@ -10,12 +10,13 @@ Three bandwidth-enhanced cascode cells of sg13_lv NMOS hang between an
 artificial gate line and an artificial drain line. Each line section is
 1.5 nH and 600 fF (50 ohm, cutoff 10.6 GHz), and the cells' input and
 output capacitance is part of it, so the cells add their gain without
-loading the band. An inductor L_C of 0.45 nH between each cell's
+loading the band. An inductor L_C of 0.42 nH between each cell's
 common-source drain and common-gate source flattens the cascode node
 (Heydari, "Design and Analysis of a Performance-Optimized CMOS UWB
 Distributed LNA", IEEE JSSC 2007, section III-A). The gate line is biased
 through its termination R_G, and the drain line takes its DC current
-through a 13 nH choke and ends in an AC-coupled back termination R_D.
+through a 13 nH choke and ends in an AC-coupled back termination R_D. Both
+terminations are 43 ohm of rppd, which holds its value over temperature.
 
 A low-voltage cascode current mirror (ankra_bias) sets every cell's
 current from a replica of two of the cell's CS units. It multiplies the
@@ -50,7 +51,7 @@ them to the values below.
 | reference current | 100 uA, from a PMOS mirror on VDD in every bench |
 | source and load | 50 ohm; RFOUT also loaded by 100 fF |
 | EN and MODE drive | VDD-level sources through 1 kohm, 100 ps edges, in every bench |
-| line and cell inductors | 1.2 nH (ends), 1.5 nH (sections), 0.45 nH (L_C); R_S 1 ohm a nH and R_P 747 ohm a nH |
+| line and cell inductors | 1.2 nH (ends), 1.5 nH (sections), 0.42 nH (L_C); R_S 1 ohm a nH and R_P 747 ohm a nH |
 | choke | 13 nH, winding capacitance at most 160 fF (see "Choke") |
 
 Corners of the sign-off: tt (1.2 V, 27 C), ss_hot (ss, 1.08 V, 85 C),
@@ -71,51 +72,51 @@ High gain (MODE = 1):
 
 | figure | limit | typical (tt) | worst corner | mismatch | source |
 |---|---|---|---|---|---|
-| S21, least over 3.1 to 7 GHz | >= 7 dB | 9.96 dB | 8.39 dB (ss_hot) | least 9.75 dB of 12 at tt; mean - 3 sigma 8.02 dB at ss_hot | sign-off, sp_hg |
-| S21 at 5 GHz | | 10.11 dB | 9.02 dB (ss_hot) | | sign-off, sp_hg |
-| flatness, most minus least (stretch) | <= 1 dB | 0.90 dB | 1.17 dB (ff_cold), missed | | sign-off, sp_hg |
-| noise figure, most over the band | <= 5.5 dB | 3.99 dB | 4.80 dB (ss_hot) | not run | sign-off, nf_hg |
-| noise figure at 5 GHz | | 2.96 dB | 3.78 dB (ss_hot) | not run | sign-off, nf_hg |
-| S11, most over the band | <= -8 dB | -20.0 dB | -13.6 dB (ff_cold) | not run | sign-off, sp_hg |
-| S22, most over the band | <= -8 dB | -20.1 dB | -13.7 dB (ff_cold) | not run | sign-off, sp_hg |
-| Rollett K, least over 0.1 to 20 GHz | > 1 | 2.13 | 1.83 (ff_cold) | not run | sign-off, sp_hg |
-| supply power, with IREF | <= 26 mW (tt) | 15.48 mW | 17.45 mW (ff, 1.32 V, 85 C) | | sign-off, tran; worst from `make characterise` |
+| S21, least over 3.1 to 7 GHz | >= 7 dB | 9.91 dB | 8.76 dB (ss_hot) | least 9.70 dB of 12 at tt; mean - 3 sigma 8.38 dB at ss_hot | sign-off, sp_hg |
+| S21 at 5 GHz | | 10.03 dB | 8.93 dB (ss_hot) | | sign-off, sp_hg |
+| flatness, most minus least (stretch) | <= 1 dB | 0.79 dB | 0.998 dB (ss_cold) | | sign-off, sp_hg |
+| noise figure, most over the band | <= 5.5 dB | 3.99 dB | 4.72 dB (ss_hot) | not run | sign-off, nf_hg |
+| noise figure at 5 GHz | | 2.97 dB | 3.68 dB (ss_hot) | not run | sign-off, nf_hg |
+| S11, most over the band | <= -8 dB | -20.7 dB | -17.7 dB (ff_hot) | not run | sign-off, sp_hg |
+| S22, most over the band | <= -8 dB | -20.2 dB | -16.4 dB (ss_cold) | not run | sign-off, sp_hg |
+| Rollett K, least over 0.1 to 20 GHz | > 1 | 2.19 | 1.90 (ff_cold) | not run | sign-off, sp_hg |
+| supply power, with IREF | <= 26 mW (tt) | 15.48 mW | 17.45 mW (ff_hot) | | sign-off, tran |
 | cell current | | 3.95 mA | 3.80 to 4.05 mA | sigma/mean 2.84 % at tt | sign-off, tran and bias |
-| IIP3 at 5 GHz (stretch) | >= -10 dBm | @@IIP3_TT@@ dBm | | not run | model, fitted at tt (sign-off, model) |
-| IIP3 at 5 GHz, two tones at -20 dBm | | 3.85 dBm | | not run | transistors, `make twotone` |
-| input 1 dB compression at 5 GHz | | -4.45 dBm | | not run | transistors, compression sweep of the model bench at tt |
-| model against transistors, S21 at 5 GHz | <= 0.5 dB | @@ERR_HG_TT@@ dB | @@ERR_HG_WORST@@ | not run | sign-off, model |
+| IIP3 at 5 GHz (stretch) | >= -10 dBm | 4.36 dBm | 2.41 dBm (ss_cold) | not run | model, fitted at each corner (sign-off, model) |
+| IIP3 at 5 GHz, two tones at -20 dBm | | 4.17 dBm | | not run | transistors, `make twotone` |
+| input 1 dB compression at 5 GHz | | -4.26 dBm | -6.54 dBm (ss_cold) | not run | transistors, compression sweep of the model bench |
+| model against transistors, S21 at 5 GHz | <= 0.5 dB | 0.005 dB | 0.023 dB (ss_hot) | not run | sign-off, model |
 
 Low power (MODE = 0):
 
 | figure | limit | typical (tt) | worst corner | mismatch | source |
 |---|---|---|---|---|---|
-| S21, least over 3.1 to 7 GHz | >= 3 dB | 5.40 dB | 3.79 dB (ss_hot) | least 5.03 dB of 12 at tt; mean - 3 sigma 3.11 dB at ss_hot | sign-off, sp_lp |
-| S21 at 5 GHz | | 5.48 dB | 4.40 dB (ss_hot) | | sign-off, sp_lp |
-| flatness (stretch) | <= 1 dB | 0.45 dB | 1.19 dB (ff_cold), missed | | sign-off, sp_lp |
-| noise figure, most over the band | no row | 5.16 dB | 6.17 dB (ss, 1.08 V, 85 C) | not run | `make characterise`, nf_lp |
-| noise figure at 5 GHz | | 4.11 dB | 5.12 dB (ss, 1.08 V, 85 C) | not run | `make characterise`, nf_lp |
-| S11, most over the band | <= -8 dB | -19.8 dB | -13.7 dB (ff_cold) | not run | sign-off, sp_lp |
-| S22, most over the band | <= -8 dB | -18.5 dB | -12.7 dB (ff_cold) | not run | sign-off, sp_lp |
-| Rollett K, least | > 1 | 4.31 | 3.56 (ff_cold) | not run | sign-off, sp_lp |
-| supply power, with IREF | <= 8.5 mW (tt, own row) | 8.32 mW | 9.40 mW (ff, 1.32 V, 85 C) | | sign-off, tran; worst from `make characterise` |
-| cell current | | 2.09 mA | | | sign-off, tran |
-| IIP3 at 5 GHz | | @@IIP3_LP_TT@@ dBm | | not run | model (sign-off, model) |
-| IIP3 at 5 GHz, two tones at -20 dBm | | 4.76 dBm | | not run | transistors, `make twotone` |
-| model against transistors, S21 at 5 GHz | <= 0.5 dB | @@ERR_LP_TT@@ dB | @@ERR_LP_WORST@@ | not run | sign-off, model |
+| S21, least over 3.1 to 7 GHz | >= 3 dB | 5.28 dB | 4.01 dB (ss_hot) | least 4.91 dB of 12 at tt; mean - 3 sigma 3.32 dB at ss_hot | sign-off, sp_lp |
+| S21 at 5 GHz | | 5.41 dB | 4.37 dB (ss_hot) | | sign-off, sp_lp |
+| flatness (stretch) | <= 1 dB | 0.52 dB | 0.79 dB (ff_hot) | | sign-off, sp_lp |
+| noise figure, most over the band | no row | 5.18 dB | 6.09 dB (ss, 1.08 V, 85 C) | not run | `make characterise`, nf_lp |
+| noise figure at 5 GHz | | 4.13 dB | 5.02 dB (ss, 1.08 V, 85 C) | not run | `make characterise`, nf_lp |
+| S11, most over the band | <= -8 dB | -20.2 dB | -17.1 dB (ff_hot) | not run | sign-off, sp_lp |
+| S22, most over the band | <= -8 dB | -18.7 dB | -16.0 dB (ff_cold) | not run | sign-off, sp_lp |
+| Rollett K, least | > 1 | 4.41 | 3.77 (ff_cold) | not run | sign-off, sp_lp |
+| supply power, with IREF | <= 8.5 mW (tt, own row) | 8.32 mW | 9.41 mW (ff_hot) | | sign-off, tran |
+| cell current | | 2.09 mA | 2.02 to 2.15 mA | | sign-off, tran |
+| IIP3 at 5 GHz | | 4.55 dBm | | not run | model (sign-off, model) |
+| IIP3 at 5 GHz, two tones at -20 dBm | | 4.66 dBm | | not run | transistors, `make twotone` |
+| model against transistors, S21 at 5 GHz | <= 0.5 dB | 0.005 dB | 0.022 dB (ss_hot) | not run | sign-off, model |
 
 Off (EN = 0): VDD current plus the reference current sunk at most 2.06 uA
 (ff_hot), 0.21 uA at tt (sign-off, tran). Highest node over power-up, the
-EN and MODE edges and a -10 dBm tone: 1.59 V (ff_cold, the choke model's
-inner node at power-up), under the 1.65 V rating; least node -0.13 V
-(ss_cold).
+EN and MODE edges and a -10 dBm tone: 1.58 V (ff_hot), under the 1.65 V
+rating; least node -0.13 V (ss_cold).
 
-No row holds the noise figure in low power, and it passes 5.5 dB at 9 of
-the 27 characterisation points (slow silicon at 85 C and at 27 C, low
-supply). The flatness stretch rows are missed at ff_cold, and the CS sits
-0.022 to 0.026 V under the kit's instantaneous vdss at the trough of the
--10 dBm tone at 1.08 V (ss_hot, ss_cold), while every gain row holds there.
-signoff/pending lists each with its three recorded attempts.
+No row holds the noise figure in low power, and it passes 5.5 dB at some
+of the 27 characterisation points (slow silicon, hot). The high-gain
+flatness passes 1 dB at three crossings at 1.32 V and -20 C (up to
+1.08 dB, doc/crossings.md), and the CS sits 0.008 to 0.026 V under the
+kit's instantaneous vdss at the trough of the -10 dBm tone at 1.08 V
+(ss_hot, ss_cold), while every gain row holds there. signoff/pending lists
+the open budgets with their recorded attempts.
 
 ## Curves
 
@@ -148,10 +149,10 @@ tables of all 27 points are in doc/characterisation.md.
 
 | time (5 GHz gain within 0.5 dB of its final value) | tt | range over the corners | source |
 |---|---|---|---|
-| wake-up, EN rising | 747 ns | 578 to 1018 ns | sign-off, tran (whole amplifier, 5 GHz bursts every 50 ns) |
-| wake-up, EN rising | @@WAKE_TT@@ ns | @@WAKE_RANGE@@ | sign-off, model bench (CS unit's gm on the bias block) |
-| MODE, either edge | @@MODE_TT@@ ns | @@MODE_RANGE@@ | sign-off, model bench |
-| off, EN falling (gain 20 dB down) | @@OFF_TT@@ ns | @@OFF_RANGE@@ | sign-off, model bench |
+| wake-up, EN rising | 746 ns | 576 to 1020 ns | sign-off, tran (whole amplifier, 5 GHz bursts every 50 ns) |
+| wake-up, EN rising | 721 ns | 556 to 988 ns | sign-off, model bench (CS unit's gm on the bias block) |
+| MODE, either edge | 330 ns | 266 to 413 ns | sign-off, model bench |
+| off, EN falling (gain 20 dB down) | 51 ns | 41 to 65 ns | sign-off, model bench |
 
 The wake-up is set by the bias block charging C_VG (20 pF) and, through
 R_G, C_IN and the gate line's pads. The gain returns after EN falls and
@@ -163,11 +164,11 @@ The model's cubic term is fitted at each corner to a compression sweep of
 the whole amplifier at 5 GHz (seven tones from -40 to -2 dBm, both
 modes). The fit is complex, so it keeps the cascode's AM-PM, which makes
 most of the third-order product: at -11 dBm the high-gain phase moves
-1.6 degrees for a 0.13 dB gain drop. In low power the gain first expands
-(0.42 dB at -5 dBm) and then compresses. The two-tone run of the model
+1.5 degrees for a 0.11 dB gain drop (tt). In low power the gain first
+expands (0.47 dB at -5 dBm) and then compresses. The two-tone run of the model
 (tones at 5 GHz +- 5 MHz, -30 dBm each) gives IIP3, and a transistor
 two-tone run at -20 dBm a tone (4.96 and 5.04 GHz) cross-checks it at tt:
-4.05 against 3.85 dBm in high gain and 4.95 against 4.76 dBm in low power.
+4.36 against 4.17 dBm in high gain and 4.55 against 4.66 dBm in low power.
 
 ## Choke
 
@@ -226,9 +227,9 @@ the file, the line and the parameter. The model starts settled in the state
 that EN and MODE give at time zero.
 
 Agreement with the transistors (sign-off, model bench): at 5 GHz
-@@ERR_HG_TT@@ dB in high gain and @@ERR_LP_TT@@ dB in low power at tt, at
-most @@ERR_WORST@@ over the five corners; over the band (3.1 to 7 GHz) at
-most @@BAND_WORST@@, because the cell's values are taken at 5 GHz. The
-envelope sees the gain at its carrier only, with no dispersion across its
+0.005 dB in high gain and 0.005 dB in low power at tt, at
+most 0.023 dB over the five corners; over the band (3.1 to 7 GHz) at
+most 0.28 dB (sign-off and `make characterise`, 27 points), because the
+cell's values are taken at 5 GHz. The envelope sees the gain at its carrier only, with no dispersion across its
 own bandwidth. The cubic holds up to -5 dBm at tt; above it the output keeps
 its magnitude and phase.

@@ -223,7 +223,7 @@ The fixture's resistors and the load are noiseless (`noisy=0`).
 | bench | deck | prints |
 |---|---|---|
 | sp_hg, sp_lp | sp_hg.sp, sp_lp.sp (MODE = 1, 0) around sp.sp | from scripts/sparam.tcl: s21_min_db, s21_max_db, s21_ripple_db, s11_max_db, s22_max_db (3.1 to 7 GHz), k_min, delta_max (0.1 to 20 GHz), s21_5g_db |
-| nf_hg | the .noise deck | from scripts/nf.tcl: nf_max_db, nf_min_db, nf_5g_db |
+| nf_hg | benches/nf_hg.sp (body benches/nf.sp) | from scripts/nf.tcl: nf_max_db, nf_min_db, nf_5g_db |
 | tran | tran.sp | p_hg_mw, gain_hg_db, gain_lp_db, p_lp_mw, i_off_ua, gain_re_db, v_iref_margin_v, cs_vds_min_v, cg_vds_min_v, cs_vdss_margin_v, cg_vdss_margin_v, i_cell1..3_ma, i_cell1_lp_ma; vmax_v, vmin_v from scripts/vmax.tcl; t_wake_ns from scripts/wake.tcl |
 | bias | bias.sp | i_cell1..3_ma and their mean i_cell_ma, 1.15 to 1.2 us after power-up |
 

@@ -183,7 +183,7 @@ signed off (build/merged/CELL.spice).
     the top bars hang on the gate ring; bands 0.6 um apart, Metal4/Metal5
     1.4 um.
 30. **`option temp` is undone by `reset`** in ngspice, so the first hot
-    figures of ankra_cell_op were cold. Fix: `.options temp={tdev}` and
+    figures of ankra_cell_op were cold. Fix: `.options temp={junction_temp}` and
     `alterparam`.
 31. **The extracted ac deck saved every vector and grew to 20 GB.** Fix: a
     `.save` list (74 MB).
@@ -274,7 +274,7 @@ signed off (build/merged/CELL.spice).
     about 12.5 fF of feedback) loads the gate line with the drain line's
     voltage. Fix: Y12 in the cell (g_fb, c_fb) and a nodal solve of the two
     lines in place of the chain formula; 0.004 dB at 5 GHz, 0.16 dB over
-    the band (tt, extracted).
+    the band (tt, extracted, with the rsil terminations of item 47).
 44. **Icarus ran the model into a segmentation fault.** A task's output
     argument written straight into an array element with a loop index
     (`c_div(..., vr[r], vi[r])`) crashes vvp 13. Fix: outputs into
@@ -297,7 +297,8 @@ signed off (build/merged/CELL.spice).
     fifth-order region; and in low power the gain expands by 0.42 dB and
     comes back at -2 dBm, so a fit window that skips out and back takes in
     the top tone. Fix: a complex k3 fitted over the tones up to the first
-    one 0.2 dB off the small-signal gain: 4.06 and 4.44 dBm (model, tt).
+    one 0.2 dB off the small-signal gain: 4.06 and 4.44 dBm (model, tt,
+    still with the rsil terminations of item 47).
 
 ### Terminations
 

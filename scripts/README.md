@@ -244,3 +244,34 @@ Run with `$PYTHON_EXE` (KLayout's module). extblock.py adds the EXTBlock
 (111/0) rectangle that Magic leaves off each rppd body to a GDS file, in
 place, after `make layout` writes it. layout_png.py draws a GDS file with
 the kit's layer colours into a PNG (`make layout-plots`).
+
+## model_fit.tcl
+
+    tclsh scripts/model_fit.tcl RUN_DIR PARAMS_FILE
+
+The model bench (benches/model.tcl) calls it on its run folder. It reads
+the cell's Y at the taps in three states (y_gate_*.dat, y_drain_*.dat), the
+kit passives (passives.dat), the noise runs (nf_hg.dat, nf_lp.dat, through
+nf.tcl), the compression tones (tone_MODE_DBM.dat) and the timing run
+(wake.dat), and writes the model's parameter file. It prints the cubic's
+IIP3 and range and the 1 dB point. The procedures can be sourced without
+running the program. Cases: tests/model_fit.test.
+
+## twotone.tcl
+
+    tclsh scripts/twotone.tcl ?-dbm P? ?DIR?
+
+`make twotone`'s post script: IIP3 of each mode from the tones at 4.96 and
+5.04 GHz and their third-order products, over whole cycles of both.
+Cases: tests/twotone.test.
+
+## characterise.tcl, touchstone.tcl
+
+    tclsh scripts/characterise.tcl ?-benches LIST? ?-table RUNS? ?-out DIR? ?-nopng?
+    tclsh scripts/touchstone.tcl SP_DAT OUT.s2p
+
+`make characterise` and `make touchstone`. characterise.tcl runs the 27
+points of benches/characterise.toml, two at a time, and writes the tables
+(a failed run stays in its row with its reason) and the curves.
+touchstone.tcl turns an sp.dat into a Touchstone v1 file (# Hz S RI R 50).
+Cases: tests/characterise.test, tests/touchstone.test.

@@ -197,6 +197,51 @@ Its noise run needs the kit: signoff makes it at every corner.
 | merge-note | each cell says what wrote it |
 | merge-fail-short, -garbled, -no-cell, -missing | a finger short of the schematic, a garbled number, a cell the schematic lacks, a missing file: refused, nothing written |
 
+### model.test: the real-number model in Icarus (model_*_tb.sv, model_*.txt)
+
+| case | checks |
+|---|---|
+| model-line-hand | the gate line alone, three lossy T-sections of 1.5 nH and 600 fF between 50 ohm ends (model_line.txt): S21 = -0.86890 - j0.17947 at 5 GHz, worked by hand in model_line_tb.sv |
+| model-line-factor, model-line-loss | the same test fails with a section's C doubled, and with the inductors' series loss left out |
+| model-states | model_states_tb.sv on model_tt.txt (the model bench's parameter file at tt, generated): the off level, off until t_wake after EN rises, high gain, low power after t_mode, a short MODE pulse void, off after t_off, wake straight into low power, NaN outputs while EN is unknown; the monitor fails on any unknown output while the inputs are known |
+| model-states-unknown | the same bench on a copy of the model with tests/faults/model_unknown_lp.patch fails |
+| model-noise | model_noise_tb.sv: 4000 samples at 1 GHz noise bandwidth give |S21|^2 2 R0 k T0 B (F - 1) within 10 %; the same seed repeats, another differs |
+| model-params-none, -missing, -garbled, -word, -unknown, -twice | no parameter file, a parameter left out, a value with a unit, a value that is a word, a name the model does not know, a name given twice: each stops the run with a message naming the file, line and parameter |
+
+### model_fit.test: the procedures of model_fit.tcl
+
+| case | checks |
+|---|---|
+| fit-tone, fit-phasor, fit-tone-other, fit-tone-empty | a 0.3 V tone's amplitude and phase over whole cycles; a 2.5 GHz tone reads nothing at 5 GHz; an empty window fails |
+| fit-cubic, -order, -expansion | a complex k3 of -2 - j4 and of 3 - j1 comes back, in either order of the points |
+| fit-cubic-range, -limit, -return | tones past 0.2 dB stay out; the cubic's range ends at the first tone it misses by 0.5 dB; a gain that comes back into the window is not fitted there; the 1 dB point |
+| fit-cubic-few, -compressed | too few tones fail |
+| fit-dbm | 0.3162 V peak into 50 ohm is 0 dBm |
+| fit-settle, -relapse, -never, fit-fall, -never, fit-edge | settling of an exponential sampled every 10 ns (580 ns), a dip after entering the band, a gain still moving at the window's end fails; 20 dB fall time; EN crossings |
+| fit-cell | Y at 5 GHz into g_in, c_in, g_fb, c_fb, gm, tau, g_out, c_out |
+| fit-table, -missing, -header, -garbled, -nan, -short, -empty, -falling, -no-ref, fit-run-empty | a wrdata table reads back; each fault of a table fails with its line; a run folder without the runs fails as a program |
+
+### twotone.test: twotone.tcl on synthetic cubics
+
+| case | checks |
+|---|---|
+| twotone-cubic, twotone-level | a cubic with IIP3 = +5 dBm read at -20 dBm tones, and the same read as -10 dBm tones gives 10 dB more |
+| twotone-linear, twotone-missing | a linear output has no product; a folder without the runs fails |
+
+### characterise.test: the tables of characterise.tcl (characterise_*)
+
+| case | checks |
+|---|---|
+| characterise-table, -every-point, -header | figures, failed runs with their reasons and the worst per mode; every point keeps its row; the generated note and the run's record come first |
+| characterise-fail-* | a garbled curve, a runs folder without its record or unfinished, no runs folder, -benches with -table, an unknown option |
+
+### touchstone.test: touchstone.tcl (touchstone_*)
+
+| case | checks |
+|---|---|
+| touchstone-good, -magnitude | rows go across in the bench's order under the option line; S21 of the first row reads back as 10.903462 dB |
+| touchstone-fail-* | a missing input, a garbled value, a short row, S21 ahead of S11, one argument only |
+
 ## Listed misses
 
 tests/misses.txt lists the cases that fail and stay in, one a line: the
@@ -215,4 +260,6 @@ it is a deliberate test bug. None is ever applied to the product.
 | patch | the slip | must fail |
 |---|---|---|
 | rg_to_vss.patch | the gate-line termination R_G returned to VSS instead of the gate bias net: the cells lose their bias | spec:s21_hg, at every corner |
+| model_drain_slip.patch | cell 1's drain strap tied to d2 instead of d1 in spice/ankra.spice: S21 at 5 GHz falls about 1 dB while the model, built from the design, does not | spec:model_s21_hg |
+| model_unknown_lp.patch | the model's low-power output made NaN | the self-checking bench in model.test (model-states-unknown), not signoff |
 | ankra_cell_gate_link.patch | in layout/ankra_cell.tcl the loop that links each CS unit's gate bars to the G bus starts at the second unit: MCS1's gates float | lvs of signoff/ankra_cell.toml |
