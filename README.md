@@ -158,7 +158,7 @@ to 340 fF, the largest value swept, and the flatness stretch rows up to
 `bash .ci/run` installs what is missing and runs `make test`. On a clean
 clone on 8 cores, with an empty HOME and no copy of the lock beside it (so
 signoff's lock check reads N/A there; `signoff lock` in the project
-passes), it took 959 s for `make test`: the layouts, the tcltest cases (189
+passes), it took 1048 s for `make test`: the layouts, the tcltest cases (190
 passed, 0 failed) and the three configurations, the model bench and the
 planted fault model_drain_slip included. Its log ends on signoff's
 verdicts, after a line with the time.
