@@ -323,3 +323,11 @@ signed off (build/merged/CELL.spice).
     The flatness stretch rows and the 4.0 dB low-power budget are now met
     at the five corners, by 0.002 and 0.011 dB. The plan's 0.8 dB flatness
     budget is still missed (0.998 dB) and stays pending.
+
+### Scripts
+
+48. **`make crossings` would stop on "the runs do not say which netlists
+    they simulated".** `switch` on `[lsort [dict keys ...]]` got the
+    one-element list "{Configured netlists}" with its braces, so no case
+    matched. Fix: `[join ...]` of the sorted keys; the run of
+    doc/crossings.md went through with it.
