@@ -223,3 +223,9 @@ are from the CI run recorded in the README unless a run is named.
        item 46).
      - iip3_hg (CI, stretch): 4.36 dBm at tt (4.55 dBm in low power);
        ``make twotone``: 4.17 and 4.66 dBm.
+   * - Datasheet, case 1
+     - The off time read as the amplifier's gain. Rated RF input, ground
+       return and rating source were missing.
+     - medium
+     - Off row narrowed to the model bench's measure, the rest stated.
+     - Model bench (CI): 51 ns at tt.

@@ -40,7 +40,7 @@ them to the values below.
 | EN | digital input | 1 on, 0 off; VDD logic, static |
 | MODE | digital input | 1 high gain, 0 low power; VDD logic, static |
 | VDD | supply | 1.08 to 1.32 V |
-| VSS | ground | |
+| VSS | ground | see "ground return" in the operating conditions |
 
 ## Operating conditions
 
@@ -51,8 +51,15 @@ them to the values below.
 | reference current | 100 uA, from a PMOS mirror on VDD in every bench |
 | source and load | 50 ohm; RFOUT also loaded by 100 fF |
 | EN and MODE drive | VDD-level sources through 1 kohm, 100 ps edges, in every bench |
+| RF input at RFIN | At most -10 dBm from 50 ohm, the stress tone of the transient bench. A few dB more takes the drain line over the 1.65 V rating at ff_cold in high gain. |
+| ground return | VSS is the ground of the RF source and load, with no inductance shared between VSS and their ground return, in every bench. |
 | line and cell inductors | 1.2 nH (ends), 1.5 nH (sections), 0.42 nH (L_C); R_S 1 ohm a nH and R_P 747 ohm a nH |
 | choke | 13 nH, winding capacitance at most 160 fF (see "Choke") |
+
+An inductance shared between VSS and the ground return of the source and
+load lowers K, most in high gain on fast silicon when cold, and can make
+the amplifier unstable. VSS must therefore join the RF ground by the
+lowest-inductance path.
 
 Corners of the sign-off: tt (1.2 V, 27 C), ss_hot (ss, 1.08 V, 85 C),
 ss_cold (ss, 1.08 V, -20 C), ff_cold (ff, 1.32 V, -20 C), ff_hot (ff,
@@ -108,7 +115,8 @@ Low power (MODE = 0):
 Off (EN = 0): VDD current plus the reference current sunk at most 2.06 uA
 (ff_hot), 0.21 uA at tt (sign-off, tran). Highest node over power-up, the
 EN and MODE edges and a -10 dBm tone: 1.58 V (ff_hot), under the 1.65 V
-rating; least node -0.13 V (ss_cold).
+rating (SG13G2 process specification, section 2.1); least node -0.13 V
+(ss_cold).
 
 No row holds the noise figure in low power, and it passes 5.5 dB at some
 of the 27 characterisation points (slow silicon, hot). The high-gain
@@ -147,12 +155,14 @@ tables of all 27 points are in doc/characterisation.md.
 | 1 | 1 | high gain | 4.0 mA |
 | 1 | 0 | low power | 2.1 mA |
 
-| time (5 GHz gain within 0.5 dB of its final value) | tt | range over the corners | source |
+| time | tt | range over the corners | source |
 |---|---|---|---|
-| wake-up, EN rising | 746 ns | 576 to 1020 ns | sign-off, tran (whole amplifier, 5 GHz bursts every 50 ns) |
-| wake-up, EN rising | 721 ns | 556 to 988 ns | sign-off, model bench (CS unit's gm on the bias block) |
-| MODE, either edge | 330 ns | 266 to 413 ns | sign-off, model bench |
-| off, EN falling (gain 20 dB down) | 51 ns | 41 to 65 ns | sign-off, model bench |
+| wake-up, EN rising (5 GHz gain within 0.5 dB of its final value) | 746 ns | 576 to 1020 ns | sign-off, tran (whole amplifier, 5 GHz bursts every 50 ns) |
+| wake-up, EN rising (one CS unit's gm within 0.5 dB of its final value) | 721 ns | 556 to 988 ns | sign-off, model bench (the cells on the bias block) |
+| MODE falling (one CS unit's gm within 0.5 dB of its final value) | 330 ns | 266 to 413 ns | sign-off, model bench |
+| off, EN falling from low power (one CS unit's gm 20 dB under its high-gain value) | 51 ns | 41 to 65 ns | sign-off, model bench |
+
+From high gain, the whole amplifier's gain takes longer to fall 20 dB.
 
 The wake-up is set by the bias block charging C_VG (20 pF) and, through
 R_G, C_IN and the gate line's pads. The gain returns after EN falls and
@@ -169,6 +179,10 @@ expands (0.47 dB at -5 dBm) and then compresses. The two-tone run of the model
 (tones at 5 GHz +- 5 MHz, -30 dBm each) gives IIP3, and a transistor
 two-tone run at -20 dBm a tone (4.96 and 5.04 GHz) cross-checks it at tt:
 4.36 against 4.17 dBm in high gain and 4.55 against 4.66 dBm in low power.
+
+The sweep and the input 1 dB compression point go above the -10 dBm RF
+input of the operating conditions. They describe the amplifier's
+linearity and do not rate a stronger input.
 
 ## Choke
 
@@ -206,6 +220,12 @@ with their R_S and R_P) with the cells as two-port Y at their taps, for
 high gain, low power and off. On the signal it applies a complex cubic
 referred to the input, an input noise from the noise figure, and the
 state that EN and MODE select after the times above.
+
+These times are the model bench's rows of the EN and MODE table. t_off is
+the off row, measured with EN falling from low power, and the model applies
+it after EN falls from either mode. After EN falls from high gain the model
+therefore reaches its off gain before the amplifier's gain has fallen
+20 dB. t_mode is measured on MODE falling and serves both edges.
 
 | port | type | description |
 |---|---|---|

@@ -319,7 +319,7 @@ corner it runs at, from the extracted cells that signoff supplies:
 | deck | what | gives |
 |---|---|---|
 | model_cell.sp | one cell on ankra_bias, with the other two cells, the choke and the VCAS wiring for its DC; ports at the line taps through bench bias tees; high gain, low power, off | Y at the taps, 3 to 7 GHz; each kit capacitor and the termination at 5 GHz |
-| model_wake.sp | ankra_bias and the three cells with R_G, C_VG, C_IN and the gate pads; EN rises, MODE falls, EN falls | a CS unit's gm over time: t_wake, t_mode (0.5 dB), t_off (20 dB down) |
+| model_wake.sp | ankra_bias and the three cells with R_G, C_VG, C_IN and the gate pads; EN rises, MODE falls, EN falls | a CS unit's gm over time: t_wake, t_mode (0.5 dB), t_off (20 dB under the high-gain gm) |
 | model_amp.sp | the whole amplifier, both modes | S21 3 to 7 GHz (only for the comparison) and the noise figure |
 | model_compress.sp | the whole amplifier under a 5 GHz tone of -40 to -2 dBm, both modes | the compression and AM-PM that k3 is fitted to |
 
